@@ -61,9 +61,11 @@ rcal_strobe drv_cal_strobe cal_strobe 1k
 
 * the bias stack and its mirror start far from zero, so newton needs a hint to avoid gmin stepping on every point
 .nodeset v(xdut.xvbias_i.vst)=0.9 v(xdut.xvbias_q.vst)=0.9 v(xdut.xvbias_i.pref)=0.7 v(xdut.xvbias_q.pref)=0.7
-+ v(xdut.xvbias_i.tailref)=0.35 v(xdut.xvbias_q.tailref)=0.35 v(xdut.vg_i)=0.7 v(xdut.vg_q)=0.7
++ v(xdut.xvbias_i.tailref)=0.35 v(xdut.xvbias_q.tailref)=0.35 v(xdut.vg_cs)=0.7
 
 .control
+* keep only the pins each point reads, and drop each ac plot once read, so the samples stay small
+save v(rf_out_p) v(rf_out_n) v(rf_in_p) v(rf_in_n)
 let high = @ven[dc]
 echo "vga code gain_db phase_deg" > vga_raw.txt
 
@@ -83,6 +85,7 @@ foreach vga i q
     let gain = db(h)
     let phase = 180/pi*cph(h)
     echo "$vga $&code $&gain $&phase" >> vga_raw.txt
+    destroy all
     let code = code + 1
   end
   foreach bit 4 3 2 1 0

@@ -1,6 +1,6 @@
 * reference mirrors and switch common mode
 
-.subckt bias ibias iref_i iref_q iref_cp vcm vdd vss
+.subckt bias ibias vg_cs iref_cp vcm vdd vss
 
 * input diode, five units of 10 ua
 xmn_d0 ibias ibias vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long channel for matching and output resistance
@@ -23,17 +23,30 @@ xmp_d0 pgate pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=
 xmp_d1 pgate pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp pgate vdd cap_cmim w=10u l=10u
 
-* vga references, five units each
-xmp_i0 iref_i pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp_i1 iref_i pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp_i2 iref_i pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp_i3 iref_i pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp_i4 iref_i pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp_q0 iref_q pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp_q1 iref_q pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp_q2 iref_q pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp_q3 iref_q pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp_q4 iref_q pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* cs gate reference shared by both vgas, twenty units
+xmp_cs0 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 200 ua into four reference fingers halves the gate offset that sets both gains
+xmp_cs1 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp_cs2 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp_cs3 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp_cs4 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp_cs5 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp_cs6 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp_cs7 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp_cs8 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp_cs9 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp_cs10 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp_cs11 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp_cs12 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp_cs13 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp_cs14 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp_cs15 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp_cs16 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp_cs17 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp_cs18 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp_cs19 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcsref iref_cs vg_cs vss vss sg13_lv_nmos w=4.32u l=0.13u ng=4 as=1.1448p ad=0.8208p ps=8.6u pd=5.84u ; 1/11 of one cs, same current density, so 200 ua gives each cs its 2.2 ma
+xrcs iref_cs vg_cs vss rppd w=1u l=20u ; carries no dc, so the device stays diode connected
+xccs vg_cs vss cap_cmim w=26u l=26u ; 1 pf, quiet gate bias for every gate feed of both switches
 
 * common-mode divider, vdd/5
 xrv0 vcm vss vss rppd w=1u l=19u ; 5k units, 48 ua in all

@@ -45,3 +45,36 @@ def states_placed(responses):
     step = 360.0 / values.size
     placed = (np.abs(phase_errors_deg(values)) < step) & (np.abs(gain_errors_db(values)) <= PLACED_GAIN_DB)
     return int(placed.sum())
+
+
+def _quarter_states(values):
+    if values.size % 8:
+        raise ValueError(f"{values.size} states do not split into octants")
+    quarter = values.size // 4
+    axes = np.arange(4) * quarter
+    return axes, axes + quarter // 2
+
+
+def iq_gain_ratio_db(responses):
+    """Mean gain of the I-axis states over that of the Q-axis states, with state 0 on the +I axis."""
+    values = _responses(responses)
+    axes, _ = _quarter_states(values)
+    gains = complex_2_db(values[axes])
+    return float((gains[0] + gains[2]) / 2 - (gains[1] + gains[3]) / 2)
+
+
+def midquadrant_phase_error_deg(responses):
+    """Mean signed phase error of the four states halfway between the axes."""
+    values = _responses(responses)
+    _, middles = _quarter_states(values)
+    return float(np.mean(phase_errors_deg(values)[middles]))
+
+
+def diagonal_gain_deficit_db(responses, ideal):
+    """How far the mid-quadrant states fall below the axis states, beyond what the ideal vectors give."""
+    values, reference = _responses(responses), _responses(ideal)
+    if values.size != reference.size:
+        raise ValueError(f"{values.size} responses against {reference.size} ideal vectors")
+    axes, middles = _quarter_states(values)
+    excess = complex_2_db(values) - complex_2_db(reference)
+    return float(np.mean(excess[axes]) - np.mean(excess[middles]))

@@ -62,3 +62,40 @@ def test_reversed_rotation_is_caught():
 def test_garbled_input_fails(bad):
     with pytest.raises((ValueError, TypeError)):
         vector.rms_phase_error_deg(bad)
+
+
+def test_iq_gain_ratio_sign_and_size():
+    response = ideal()
+    response[[0, 16]] *= 10 ** (1 / 20)
+    assert vector.iq_gain_ratio_db(response) == pytest.approx(1.0)
+    response = ideal()
+    response[[8, 24]] *= 10 ** (0.5 / 20)
+    assert vector.iq_gain_ratio_db(response) == pytest.approx(-0.5)
+
+
+def test_midquadrant_error_is_signed_mean():
+    response = ideal()
+    response[[4, 12, 20, 28]] *= np.exp(1j * np.radians(4))
+    assert vector.midquadrant_phase_error_deg(response) == pytest.approx(4)
+    response = ideal()
+    response[[4, 12]] *= np.exp(-1j * np.radians(2))
+    assert vector.midquadrant_phase_error_deg(response) == pytest.approx(-1)
+
+
+def test_diagonal_deficit_against_ideal():
+    reference = np.array([complex(np.cos(a), np.sin(a)) * (1.3 if k % 8 == 4 else 1.0)
+                          for k, a in enumerate(np.radians(STEP * np.arange(32)))])
+    assert vector.diagonal_gain_deficit_db(reference, reference) == pytest.approx(0, abs=1e-12)
+    low = reference.copy()
+    low[[4, 12, 20, 28]] *= 10 ** (-1.3 / 20)
+    assert vector.diagonal_gain_deficit_db(low, reference) == pytest.approx(1.3)
+    high = reference.copy()
+    high[[0, 8, 16, 24]] *= 10 ** (-0.4 / 20)
+    assert vector.diagonal_gain_deficit_db(high, reference) == pytest.approx(-0.4)
+
+
+def test_quarter_figures_refuse_odd_counts():
+    with pytest.raises(ValueError):
+        vector.iq_gain_ratio_db(ideal()[:30])
+    with pytest.raises(ValueError):
+        vector.diagonal_gain_deficit_db(ideal(), ideal()[:16])
