@@ -3,7 +3,7 @@ export PATH := $(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: setup rtl test signoff check modulator clean
+.PHONY: setup rtl gds test signoff check modulator crossings clean
 
 setup: $(VENV)/.done
 
@@ -18,6 +18,10 @@ build/rtl/cal_search.vvp: rtl/cal_search.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+gds:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vga_core.py -rd output=build/gds/vga_core.gds
+
 test: setup
 	python3 -m pytest -q
 
@@ -25,13 +29,16 @@ modulator: setup rtl
 	signoff sim signoff/shuvm.toml top --corner tt
 	@cat build/signoff/shuvm.sim.top/spec/top/tt/command.log
 
-signoff: setup rtl
+signoff: setup rtl gds
 	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 		signoff run $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 check: test signoff
+
+crossings: setup rtl gds
+	signoff run -j 3 crossings/crossings.toml
 
 clean:
 	rm -rf build spec

@@ -104,6 +104,7 @@ echo "step 16 3.42e-08 1.12602" >> p1db_raw.txt
 echo "step 17 3.61e-08 1.41757" >> p1db_raw.txt
 echo "step 18 3.8e-08 1.78462" >> p1db_raw.txt
 echo "step 19 3.99e-08 2.2467" >> p1db_raw.txt
+save v(rf_in_p) v(rf_in_n) v(rf_out_p) v(rf_out_n)
 tran 1p 3.99e-08 0 5p
 let vin = v(rf_in_p)-v(rf_in_n)
 let vout = v(rf_out_p)-v(rf_out_n)

@@ -65,7 +65,7 @@ rcal_strobe drv_cal_strobe cal_strobe 1k
 
 .control
 * keep only the pins each point reads, and drop each ac plot once read, so the samples stay small
-save v(rf_out_p) v(rf_out_n) v(rf_in_p) v(rf_in_n)
+save v(rf_out_p) v(rf_out_n) v(rf_in_p) v(rf_in_n) v(xdut.out_p) v(xdut.out_n) v(xdut.xcore.xi_p_tail) v(xdut.xcore.xi_n_tail)
 let high = @ven[dc]
 echo "vga code gain_db phase_deg" > vga_raw.txt
 
@@ -98,134 +98,18 @@ foreach bit 4 3 2 1 0
   alter vcode_i$bit dc = $&high
 end
 op
+* the drawn core is extracted flat, so its devices lose their names and the tails are read by their extracted net
+* names, against the saturation voltage of the reference devices outside it at the same current density
+let vdsat_cs = @n.xdut.xbias.xcsref.nsg13_lv_nmos[vdss]
+let vdsat_cg = @n.xdut.xvbias_i.xcgref.nsg13_lv_nmos[vdss]
 let margin = 10
-let vds = @n.xdut.xcore.xi_p.xcs.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_p.xcs.nsg13_lv_nmos[vdss]
+let vds = v(xdut.xcore.xi_p_tail)-vdsat_cs
 let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_p.xo4_0.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_p.xo4_0.nsg13_lv_nmos[vdss]
+let vds = v(xdut.out_p)-v(xdut.xcore.xi_p_tail)-vdsat_cg
 let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_p.xo4_1.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_p.xo4_1.nsg13_lv_nmos[vdss]
+let vds = v(xdut.xcore.xi_n_tail)-vdsat_cs
 let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_p.xo4_2.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_p.xo4_2.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_p.xo4_3.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_p.xo4_3.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_p.xo4_4.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_p.xo4_4.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_p.xo4_5.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_p.xo4_5.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_p.xo4_6.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_p.xo4_6.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_p.xo4_7.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_p.xo4_7.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_p.xo4_8.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_p.xo4_8.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_p.xo4_9.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_p.xo4_9.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_p.xo4_10.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_p.xo4_10.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_p.xo4_11.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_p.xo4_11.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_p.xo4_12.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_p.xo4_12.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_p.xo4_13.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_p.xo4_13.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_p.xo4_14.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_p.xo4_14.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_p.xo4_15.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_p.xo4_15.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_p.xo3_0.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_p.xo3_0.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_p.xo3_1.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_p.xo3_1.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_p.xo3_2.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_p.xo3_2.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_p.xo3_3.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_p.xo3_3.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_p.xo3_4.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_p.xo3_4.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_p.xo3_5.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_p.xo3_5.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_p.xo3_6.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_p.xo3_6.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_p.xo3_7.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_p.xo3_7.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_p.xo2_0.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_p.xo2_0.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_p.xo2_1.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_p.xo2_1.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_p.xo2_2.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_p.xo2_2.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_p.xo2_3.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_p.xo2_3.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_p.xo1_0.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_p.xo1_0.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_p.xo1_1.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_p.xo1_1.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_p.xo0_0.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_p.xo0_0.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_n.xcs.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_n.xcs.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_n.xo4_0.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_n.xo4_0.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_n.xo4_1.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_n.xo4_1.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_n.xo4_2.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_n.xo4_2.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_n.xo4_3.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_n.xo4_3.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_n.xo4_4.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_n.xo4_4.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_n.xo4_5.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_n.xo4_5.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_n.xo4_6.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_n.xo4_6.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_n.xo4_7.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_n.xo4_7.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_n.xo4_8.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_n.xo4_8.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_n.xo4_9.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_n.xo4_9.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_n.xo4_10.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_n.xo4_10.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_n.xo4_11.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_n.xo4_11.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_n.xo4_12.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_n.xo4_12.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_n.xo4_13.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_n.xo4_13.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_n.xo4_14.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_n.xo4_14.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_n.xo4_15.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_n.xo4_15.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_n.xo3_0.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_n.xo3_0.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_n.xo3_1.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_n.xo3_1.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_n.xo3_2.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_n.xo3_2.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_n.xo3_3.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_n.xo3_3.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_n.xo3_4.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_n.xo3_4.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_n.xo3_5.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_n.xo3_5.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_n.xo3_6.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_n.xo3_6.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_n.xo3_7.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_n.xo3_7.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_n.xo2_0.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_n.xo2_0.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_n.xo2_1.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_n.xo2_1.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_n.xo2_2.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_n.xo2_2.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_n.xo2_3.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_n.xo2_3.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_n.xo1_0.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_n.xo1_0.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_n.xo1_1.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_n.xo1_1.nsg13_lv_nmos[vdss]
-let margin = 0.5*(margin+vds-abs(margin-vds))
-let vds = @n.xdut.xcore.xi_n.xo0_0.nsg13_lv_nmos[vds]-@n.xdut.xcore.xi_n.xo0_0.nsg13_lv_nmos[vdss]
+let vds = v(xdut.out_n)-v(xdut.xcore.xi_n_tail)-vdsat_cg
 let margin = 0.5*(margin+vds-abs(margin-vds))
 echo "vds_margin_min_v = $&margin"
 .endc

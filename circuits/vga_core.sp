@@ -2,7 +2,6 @@
 
 * common-source device
 xcs tail gate vss vss sg13_lv_nmos w=48u l=0.13u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u ; 2 ma with vdsat near 0.22 v, so the tail can sit at 0.33 v
-xw_tail tail vss cparasitic c=6f
 
 * output groups
 xo4_0 out go4 tail vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 8 ua/um keeps vgs low enough for the steering bias to fit at 1.08 v
@@ -94,6 +93,4 @@ xq_n out_n gq_n go_q4 go_q3 go_q2 go_q1 go_q0 gd_q4 gd_q3 gd_q2 gd_q1 gd_q0 vdd 
 
 * summing node
 xrload out_p out_n vss rppd w=2u l=10.7u ; 1.4 kohm across the tank sets about +9 db and a loaded q near 4
-xw_out_p out_p vss cparasitic c=20f
-xw_out_n out_n vss cparasitic c=20f
 .ends vga_core

@@ -178,7 +178,10 @@ def ac_deck(run, points):
     # the logic's outputs start low in the transient, so the probes are compared with them low
     for name in LOGIC_OUTPUTS:
         lines += pin(name, 0)
-    lines += [".control", *probe_lines(False)]
+    # only what is read is saved, and each plot is dropped once printed: a plot of every node per point ran a
+    # 64-point sweep past 3 GB
+    nodes = ["rf_out_p", "rf_out_n", "rf_in_p", "rf_in_n", "xdut.gi_p", "xdut.gi_n", "xdut.gq_p", "xdut.gq_n", *PROBES]
+    lines += [".control", "save " + " ".join(f"v({node})" for node in nodes), *probe_lines(False), "destroy all"]
     for index, (code, setting) in enumerate(points):
         lines += [f"alter vtrim{bit} dc={_level(code >> bit & 1, run.vdd_dig)}" for bit in range(5)]
         for name, value in (("sign_i", setting.sign_i), ("sign_q", setting.sign_q)):
@@ -192,6 +195,7 @@ def ac_deck(run, points):
             "let gq = (v(xdut.gq_p)-v(xdut.gq_n))/(v(rf_in_p)-v(rf_in_n))",
             "let hr = real(h)", "let hi = imag(h)", "let ir = real(gi)", "let ii = imag(gi)", "let qr = real(gq)", "let qi = imag(gq)",
             f'echo "point {index} $&hr $&hi $&ir $&ii $&qr $&qi"',
+            "destroy all",
         ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -1,0 +1,29 @@
+"""Generates doc/vga_core_layout.png from build/gds/vga_core.gds; run with $PYTHON_EXE layout/plot.py."""
+
+import os
+import sys
+
+import klayout.lay as lay
+
+gds = sys.argv[1] if len(sys.argv) > 1 else "build/gds/vga_core.gds"
+image = sys.argv[2] if len(sys.argv) > 2 else "doc/vga_core_layout.png"
+properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+shown = {"Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Via2", "PolyRes"}
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.load_layout(gds, True)
+view.load_layer_props(properties)
+view.max_hier()
+
+# only the layers that show placement and wiring, so the png stays small
+iterator = view.begin_layers()
+while not iterator.at_end():
+    node = iterator.current()
+    node.visible = node.name.split(".")[0] in shown and node.name.endswith(".drawing")
+    iterator.next()
+
+view.zoom_fit()
+view.save_image(image, 1600, 560)

@@ -1,0 +1,331 @@
+import os
+
+import klayout.db as db
+
+output = globals().get("output", "build/gds/vga_core.gds")
+
+layout = db.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("vga_core")
+
+POLY, CONT = layout.layer(5, 0), layout.layer(6, 0)
+METAL1, VIA1, METAL2 = layout.layer(8, 0), layout.layer(19, 0), layout.layer(10, 0)
+VIA2, METAL3 = layout.layer(29, 0), layout.layer(30, 0)
+PIN3 = layout.layer(30, 2)
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def device(name, **parameters):
+    return layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in parameters.items()})
+
+
+# kit pcells
+unit = device("nmos", w="8u", l="0.13u", ng=2)
+piece = device("nmos", w="12u", l="0.13u", ng=6)
+end_dummy = device("nmos", w="4u", l="0.13u", ng=2)
+hold = {bit: device("nmos", w=f"{0.8 * 2**bit:g}u", l="0.2u", ng=2**bit) for bit in range(5)}
+load = device("rppd", w="2u", l="10.7u")
+
+
+class Frame:
+    def __init__(self, trans=db.Trans()):
+        self.trans = trans
+
+    def moved(self, x, y, mirror=False):
+        return Frame(self.trans * db.Trans(0, mirror, nm(x), nm(y)))
+
+    def box(self, layer, x1, y1, x2, y2):
+        top.shapes(layer).insert(db.Box(nm(x1), nm(y1), nm(x2), nm(y2)).transformed(self.trans))
+
+    def place(self, cell, x, y):
+        top.insert(db.CellInstArray(cell.cell_index(), self.trans * db.Trans(nm(x), nm(y))))
+
+    def cuts(self, layer, x1, y1, x2, y2):
+        # 0.19 um cuts on a 0.48 um pitch, which also meets the spacing of large via arrays
+        def centres(low, high):
+            count = max(1, int((high - low - 0.09 + 0.29) / 0.48 + 1e-6))
+            start = (low + high) / 2 - (count - 1) * 0.24
+            return [round(start + 0.48 * index, 3) for index in range(count)]
+
+        for x in centres(min(x1, x2), max(x1, x2)):
+            for y in centres(min(y1, y2), max(y1, y2)):
+                self.box(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    def via1(self, x, y):
+        self.box(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.box(METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+
+    def contact(self, x, y):
+        self.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+    def label(self, text, x, y):
+        self.box(PIN3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        top.shapes(PIN3).insert(db.Text(text, self.trans * db.Trans(nm(x), nm(y))))
+
+
+# unit order in a row: pairs of one group sit at mirrored places, bit 0 output and dump share the centre pair
+def unit_order():
+    slots = []
+    for bit in (4, 3, 2, 1):
+        pairs = 2 ** (bit - 1)
+        for index in range(pairs):
+            for side in ("o", "d"):
+                slots.append(((index + 0.5) * 30 / pairs, side == "d", side, bit))
+    outer = [(side, bit) for _, _, side, bit in sorted(slots)]
+    return outer + [("o", 0), ("d", 0)] + outer[::-1]
+
+
+ORDER = unit_order()
+LINES = [(side, bit) for side in ("o", "d") for bit in (4, 3, 2, 1, 0)]
+
+# row frame: activ from 0 to 4 with the gate lines above it and the tail below
+UNIT_PITCH = 1.02
+FIRST_UNIT = 1.53
+RIGHT_DUMMY = FIRST_UNIT + 62 * UNIT_PITCH + 0.51
+ROW_END = FIRST_UNIT + 62 * UNIT_PITCH + 0.25
+ROW_CENTRE = FIRST_UNIT + 31 * UNIT_PITCH
+TAIL_BUS = (-1.05, -0.35)
+VDD_BUS = (3.3, 3.9)
+OUT_LINE = (2.11, 2.61)
+FLANKS = [(1.67, 1.87), (2.85, 3.05)]
+GATE_BAR = (4.18, 4.48)
+HOLD_START = RIGHT_DUMMY + 2.12
+HOLD_END = HOLD_START + 0.58 * 31 + 0.9 * 5 - 0.6
+
+
+def line_y(index):
+    return 4.9 + 0.5 * index
+
+
+# floorplan, x across the core and y away from the p/n axis
+GATE_X = {"i_p": 1.4, "i_n": 2.4, "q_p": 3.6, "q_n": 4.6}
+CS_START = 6.0
+TAIL_X = {"i_p": 33.6, "i_n": 34.9, "q_p": 37.5, "q_n": 38.8}
+VSS_X = 36.2
+VDD_X = 40.1
+Q_LINE_X = [41.5 + 0.6 * index for index in range(10)]
+ROW_X = 48.0
+LOAD_X = ROW_X + HOLD_END + 0.8
+STRAP_X = LOAD_X + 0.5
+I_LINE_X = [141.0 + 0.6 * index for index in range(10)]
+RING_X = (0.0, 148.3)
+RAIL = 0.4
+Q_ROW_Y = 10.24
+I_ROW_Y = Q_ROW_Y + 4.1
+RING_Y = I_ROW_Y + 10.16
+CS_ACTIV = 0.8
+CS_TRACKS = [1.0, 1.41, None, 2.23, 2.64]
+CS_LINES = [3.7, 4.7, 5.7, 6.7, 7.7]
+SHIELD = 2
+
+
+def draw_row(frame, reach, lines, tail_left, flank_left, vdd_left, out_right):
+    # common-gate units on one diffusion, sources shared between neighbours
+    for index, (side, bit) in enumerate(ORDER):
+        x = FIRST_UNIT + index * UNIT_PITCH
+        frame.place(unit, x, 0)
+        frame.box(POLY, x + 0.34, GATE_BAR[0], x + 0.98, GATE_BAR[1])
+        frame.contact(x + 0.66, sum(GATE_BAR) / 2)
+        target = line_y(LINES.index((side, bit)))
+        frame.box(METAL1, x + 0.555, GATE_BAR[0] + 0.02, x + 0.765, target + 0.145)
+        frame.via1(x + 0.66, target)
+        if side == "o":
+            centre = sum(OUT_LINE) / 2
+            frame.via1(x + 0.66, centre)
+            frame.box(METAL2, x + 0.51, centre - 0.25, x + 0.81, centre + 0.25)
+            frame.box(VIA2, x + 0.565, centre - 0.095, x + 0.755, centre + 0.095)
+        else:
+            frame.via1(x + 0.66, sum(VDD_BUS) / 2)
+    for index in range(63):
+        x = FIRST_UNIT + index * UNIT_PITCH + 0.07
+        frame.box(METAL1, x, TAIL_BUS[1], x + 0.16, 0)
+
+    # end dummies, every terminal on vss
+    for x in (0.0, RIGHT_DUMMY):
+        frame.place(unit, x, 0)
+        frame.box(POLY, x + 0.34, GATE_BAR[0], x + 0.98, GATE_BAR[1])
+        frame.contact(x + 0.66, sum(GATE_BAR) / 2)
+        frame.box(METAL1, x + 0.07, 4.0, x + 1.25, GATE_BAR[1] + 0.03)
+        frame.box(METAL1, x + 0.51, GATE_BAR[1] + 0.03, x + 0.81, reach)
+
+    # capacitance hold, one device per output group beside the group lines
+    x = HOLD_START
+    for bit in (4, 3, 2, 1, 0):
+        fingers = 2**bit
+        frame.place(hold[bit], x, 2.69)
+        frame.box(POLY, x + 0.29, 2.21, x + 0.58 * fingers + 0.01, 2.51)
+        centres = [x + 0.44 + 0.58 * finger for finger in range(fingers)]
+        frame.box(METAL1, centres[0] - 0.16, 2.215, centres[-1] + 0.16, 2.505)
+        for centre in centres:
+            frame.contact(centre, 2.36)
+            frame.box(VIA1, centre - 0.095, 2.265, centre + 0.095, 2.455)
+        frame.box(METAL1, x + 0.07, 3.49, x + 0.58 * fingers + 0.23, 3.77)
+        target = line_y(LINES.index(("o", bit)))
+        frame.box(METAL1, x + 0.045, 3.49, x + 0.255, target + 0.145)
+        frame.via1(x + 0.15, target)
+        x += 0.58 * fingers + 0.9
+
+    # tail bus, fed at the row centre so the drop along it is symmetric
+    frame.box(METAL1, FIRST_UNIT, TAIL_BUS[0], ROW_END, TAIL_BUS[1])
+    frame.box(METAL2, FIRST_UNIT, TAIL_BUS[0], ROW_END, TAIL_BUS[1])
+    frame.cuts(VIA1, FIRST_UNIT, TAIL_BUS[0], ROW_END, TAIL_BUS[1])
+    frame.box(METAL2, tail_left, TAIL_BUS[0], 1.0, TAIL_BUS[1])
+    frame.box(METAL3, 0.3, TAIL_BUS[0], ROW_CENTRE + 1.2, TAIL_BUS[1])
+    frame.cuts(VIA2, 0.3, TAIL_BUS[0], 1.0, TAIL_BUS[1])
+    frame.cuts(VIA2, ROW_CENTRE - 1.2, TAIL_BUS[0], ROW_CENTRE + 1.2, TAIL_BUS[1])
+
+    # out line between two lines of the opposite leg's tail. they cancel the drain to source coupling
+    # inside the output units (about 0.86 ff a unit), which otherwise feeds the input through at code 0.
+    # the lower line runs on over part of the hold devices until the two couplings match.
+    frame.box(METAL2, vdd_left, VDD_BUS[0], ROW_END, VDD_BUS[1])
+    frame.box(METAL2, HOLD_START, OUT_LINE[0], out_right, OUT_LINE[1])
+    frame.box(METAL3, FIRST_UNIT, OUT_LINE[0], out_right, OUT_LINE[1])
+    frame.cuts(VIA2, HOLD_START, OUT_LINE[0], HOLD_START + 1.0, OUT_LINE[1])
+    for (low, high), end in zip(FLANKS, (HOLD_START + 10.0, ROW_END)):
+        frame.box(METAL2, flank_left, low, 1.0, high)
+        frame.box(METAL3, 0.3, low, end, high)
+        frame.cuts(VIA2, 0.3, low, 1.0, high)
+
+    # gate lines
+    for index, (left, right) in enumerate(lines):
+        frame.box(METAL2, left, line_y(index) - 0.14, right, line_y(index) + 0.14)
+
+
+def draw_half(side, sign):
+    other = "n" if side == "p" else "p"
+    half = Frame(db.Trans(0, sign < 0, 0, 0))
+    track = {f"i_{side}": 0, f"i_{other}": 1, f"q_{other}": 3, f"q_{side}": 4}
+    line = {f"q_{side}": 0, f"q_{other}": 1, f"i_{other}": 3, f"i_{side}": 4}
+
+    # common-source pieces, ABCD DCBA here and DCBA ABCD in the mirrored row
+    legs = [f"i_{side}", f"q_{side}", f"q_{other}", f"i_{other}"]
+    for index, leg in enumerate(legs + legs[::-1]):
+        x = CS_START + 1.02 + 3.06 * index
+        half.place(piece, x, CS_ACTIV)
+        half.box(POLY, x + 0.34, CS_ACTIV + 2.18, x + 3.02, CS_ACTIV + 2.48)
+        for strip in range(1, 6):
+            half.contact(x + 0.15 + 0.51 * strip, CS_ACTIV + 2.33)
+        half.box(METAL1, x + 0.53, CS_ACTIV + 2.25, x + 2.83, CS_ACTIV + 2.41)
+        half.box(METAL1, x + 1.575, CS_ACTIV + 2.25, x + 1.785, CS_LINES[line[leg]] + 0.145)
+        half.via1(x + 1.68, CS_LINES[line[leg]])
+        for strip in (1, 3, 5):
+            half.via1(x + 0.15 + 0.51 * strip, CS_TRACKS[track[leg]])
+        for strip in (0, 2, 4, 6):
+            half.box(METAL1, x + 0.07 + 0.51 * strip, RAIL - 0.05, x + 0.23 + 0.51 * strip, CS_ACTIV)
+
+    # end dummies on vss, which also hold the shield between the i and q lines
+    for x in (CS_START, CS_START + 1.02 + 3.06 * 8):
+        half.place(end_dummy, x, CS_ACTIV)
+        half.box(POLY, x + 0.34, CS_ACTIV + 2.18, x + 0.98, CS_ACTIV + 2.48)
+        half.contact(x + 0.66, CS_ACTIV + 2.33)
+        half.box(METAL1, x + 0.555, CS_ACTIV + 2.0, x + 0.765, CS_LINES[SHIELD] + 0.145)
+        half.via1(x + 0.66, CS_LINES[SHIELD])
+        for strip in (0.07, 0.58, 1.09):
+            half.box(METAL1, x + strip, RAIL - 0.05, x + strip + 0.16, CS_ACTIV)
+    half.box(METAL2, 1.0, CS_LINES[SHIELD] - 0.15, CS_START + 26.82, CS_LINES[SHIELD] + 0.15)
+    for leg in legs:
+        low, high = CS_TRACKS[track[leg]] - 0.1, CS_TRACKS[track[leg]] + 0.1
+        half.box(METAL2, CS_START + 1.0, low, TAIL_X[leg] + 0.8, high)
+        low, high = CS_LINES[line[leg]] - 0.15, CS_LINES[line[leg]] + 0.15
+        half.box(METAL2, GATE_X[leg], low, CS_START + 25.0, high)
+
+    # input verticals, each joining its line here to the mirrored line
+    for vga in ("i", "q"):
+        x = GATE_X[f"{vga}_{side}"]
+        own, mirrored = CS_LINES[line[f"{vga}_{side}"]], CS_LINES[line[f"{vga}_{other}"]]
+        half.box(METAL3, x, -mirrored - 0.25, x + 0.5, own + 0.25)
+        half.cuts(VIA2, x, own - 0.15, x + 0.5, own + 0.15)
+        half.cuts(VIA2, x, -mirrored - 0.15, x + 0.5, -mirrored + 0.15)
+        half.label(f"g{vga}_{side}", x + 0.25, 0)
+
+    # common-gate rows: q beside the axis with its gates toward it, i outside
+    for vga, y, mirror in (("q", Q_ROW_Y, True), ("i", I_ROW_Y, False)):
+        direction = -1 if mirror else 1
+
+        def span(low, high):
+            return sorted((y + direction * low, y + direction * high))
+
+        if vga == "q":
+            lines = [(Q_LINE_X[index] - ROW_X, HOLD_END + 0.1) for index in range(10)]
+            reach = direction * (RAIL - 0.2 - y)
+        else:
+            lines = [(FIRST_UNIT - 0.2, I_LINE_X[index] + 0.3 - ROW_X) for index in range(10)]
+            reach = direction * (RING_Y + 0.4 - y)
+        leg, opposite = f"{vga}_{side}", f"{vga}_{other}"
+        draw_row(half.moved(ROW_X, y, mirror), reach, lines, TAIL_X[leg] - ROW_X, TAIL_X[opposite] - ROW_X,
+                 VDD_X - ROW_X, STRAP_X + 1.0 - ROW_X)
+
+        # tail vertical: both common-source rows, the row's tail bus and the mirrored row's out flanks
+        x = TAIL_X[leg]
+        bus = span(*TAIL_BUS)
+        flanks = [span(*flank) for flank in FLANKS]
+        own, mirrored = CS_TRACKS[track[leg]], CS_TRACKS[track[opposite]]
+        ends = [-value for flank in flanks for value in flank] + bus + [own]
+        half.box(METAL3, x, min(ends) - 0.1, x + 0.8, max(ends) + 0.1)
+        half.cuts(VIA2, x, own - 0.1, x + 0.8, own + 0.1)
+        half.cuts(VIA2, x, -mirrored - 0.1, x + 0.8, -mirrored + 0.1)
+        half.cuts(VIA2, x, bus[0], x + 0.8, bus[1])
+        for low, high in flanks:
+            half.cuts(VIA2, x, -high, x + 0.8, -low)
+
+        # supply and gate line verticals meet their mirror images on the axis
+        low, high = span(*VDD_BUS)
+        half.cuts(VIA2, VDD_X, low, VDD_X + 0.8, high)
+        for index in range(10):
+            x = (Q_LINE_X if vga == "q" else I_LINE_X)[index]
+            centre = y + direction * line_y(index)
+            half.box(METAL3, x, 0, x + 0.3, centre + 0.25)
+            half.cuts(VIA2, x, centre - 0.14, x + 0.3, centre + 0.14)
+
+    half.box(METAL3, VDD_X, 0, VDD_X + 0.8, I_ROW_Y + VDD_BUS[1] + 0.1)
+    half.box(METAL3, VSS_X, 0, VSS_X + 0.8, RING_Y + 0.78)
+    half.box(METAL2, VSS_X, RING_Y, VSS_X + 0.8, RING_Y + 0.78)
+    half.cuts(VIA1, VSS_X, RING_Y, VSS_X + 0.8, RING_Y + 0.78)
+    half.cuts(VIA2, VSS_X, RING_Y, VSS_X + 0.8, RING_Y + 0.78)
+
+    # out strap down to its end of the load
+    terminal = 5.35 + 0.13
+    half.box(METAL3, STRAP_X, terminal, STRAP_X + 1.0, I_ROW_Y + OUT_LINE[1])
+    half.box(METAL2, STRAP_X, terminal, STRAP_X + 1.0, terminal + 0.3)
+    half.cuts(VIA1, STRAP_X, terminal, STRAP_X + 1.0, terminal + 0.3)
+    half.cuts(VIA2, STRAP_X, terminal, STRAP_X + 1.0, terminal + 0.3)
+    half.label(f"out_{side}", STRAP_X + 0.5, 9.0)
+
+
+draw_half("p", 1)
+draw_half("n", -1)
+core = Frame()
+
+# load across the summing node
+core.place(load, LOAD_X, -5.35)
+
+# vss rail on the axis over a substrate tie
+rail_end = ROW_X + RIGHT_DUMMY + 1.6
+core.place(device("ptap1", w=f"{rail_end - 2.2:.2f}u", l="0.78u"), 1.2, -0.39)
+core.box(METAL1, RING_X[0], -RAIL, rail_end, RAIL)
+core.box(METAL2, RING_X[0], -RAIL, rail_end, RAIL)
+core.cuts(VIA1, 1.2, -RAIL, rail_end - 0.2, RAIL)
+core.cuts(VIA2, VSS_X, -RAIL, VSS_X + 0.8, RAIL)
+
+# substrate tie ring
+width = RING_X[1] - RING_X[0]
+for y in (RING_Y, -RING_Y - 0.78):
+    core.place(device("ptap1", w=f"{width:.2f}u", l="0.78u"), RING_X[0], y)
+    core.box(METAL1, RING_X[0], y, RING_X[1], y + 0.78)
+for x in (RING_X[0], RING_X[1] - 0.78):
+    core.place(device("ptap1", w="0.78u", l=f"{2 * RING_Y - 0.8:.2f}u"), x, -RING_Y + 0.4)
+    core.box(METAL1, x, -RING_Y, x + 0.78, RING_Y)
+
+# ports
+core.label("vss", VSS_X + 0.4, 0)
+core.label("vdd", VDD_X + 0.4, 0)
+for index, (side, bit) in enumerate(LINES):
+    core.label(f"g{side}_q{bit}", Q_LINE_X[index] + 0.15, 0)
+    core.label(f"g{side}_i{bit}", I_LINE_X[index] + 0.15, 0)
+
+os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
+layout.write(output)
