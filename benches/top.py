@@ -11,8 +11,6 @@ from skrf.mathFunctions import complex_2_db  # noqa: E402
 
 from shuvm import bench, steering, vector  # noqa: E402
 
-BACKED_OFF = 15
-
 
 def table(settings, responses):
     errors = vector.phase_errors_deg(responses)
@@ -24,10 +22,9 @@ def table(settings, responses):
 
 def measure(run):
     code, probes = bench.calibrate(run)
-    settings = steering.table() + steering.table(BACKED_OFF)
-    out, _, _ = bench.sweep(run, [(code, setting) for setting in settings], probes, "states")
-    full, backed = out[:steering.STATES], out[steering.STATES:]
-    table(settings[:steering.STATES], full)
+    settings = steering.table()
+    full, _, _ = bench.sweep(run, [(code, setting) for setting in settings], probes, "states")
+    table(settings, full)
     return {
         "trim_code": code,
         "states_placed": vector.states_placed(full),
@@ -37,9 +34,6 @@ def measure(run):
         "iq_gain_ratio_db": vector.iq_gain_ratio_db(full),
         "midquadrant_phase_error_deg": vector.midquadrant_phase_error_deg(full),
         "diagonal_gain_deficit_db": vector.diagonal_gain_deficit_db(full, steering.ideal_response()),
-        "states_placed_r15": vector.states_placed(backed),
-        "rms_phase_error_r15_deg": vector.rms_phase_error_deg(backed),
-        "rms_gain_error_r15_db": vector.rms_gain_error_db(backed),
     }
 
 

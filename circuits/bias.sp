@@ -24,27 +24,27 @@ xmp_d1 pgate pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=
 xcp pgate vdd cap_cmim w=10u l=10u
 
 * cs gate reference shared by both vgas, twenty units
-xmp_cs0 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 200 ua into four reference fingers halves the gate offset that sets both gains
-xmp_cs1 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp_cs2 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp_cs3 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp_cs4 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp_cs5 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp_cs6 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp_cs7 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp_cs8 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp_cs9 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp_cs10 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp_cs11 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp_cs12 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp_cs13 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp_cs14 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp_cs15 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp_cs16 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp_cs17 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp_cs18 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp_cs19 iref_cs pgate vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcsref iref_cs vg_cs vss vss sg13_lv_nmos w=4.32u l=0.13u ng=4 as=1.1448p ad=0.8208p ps=8.6u pd=5.84u ; 1/11 of one cs, same current density, so 200 ua gives each cs its 2.2 ma
+xmp_cs0 iref_cs pgate vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; four fingers of the 4 um unit, 40 ua each, 800 ua in all
+xmp_cs1 iref_cs pgate vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmp_cs2 iref_cs pgate vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmp_cs3 iref_cs pgate vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmp_cs4 iref_cs pgate vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmp_cs5 iref_cs pgate vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmp_cs6 iref_cs pgate vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmp_cs7 iref_cs pgate vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmp_cs8 iref_cs pgate vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmp_cs9 iref_cs pgate vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmp_cs10 iref_cs pgate vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmp_cs11 iref_cs pgate vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmp_cs12 iref_cs pgate vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmp_cs13 iref_cs pgate vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmp_cs14 iref_cs pgate vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmp_cs15 iref_cs pgate vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmp_cs16 iref_cs pgate vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmp_cs17 iref_cs pgate vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmp_cs18 iref_cs pgate vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmp_cs19 iref_cs pgate vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xcsref iref_cs vg_cs vss vss sg13_lv_nmos w=17.28u l=0.13u ng=16 as=3.6072p ad=3.2832p ps=26.12u pd=23.36u ; 1/2.8 of one cs at the same current density; its offset moves both gains together, 0.1 db a mv, so it is wide
 xrcs iref_cs vg_cs vss rppd w=1u l=20u ; carries no dc, so the device stays diode connected
 xccs vg_cs vss cap_cmim w=26u l=26u ; 1 pf, quiet gate bias for every gate feed of both switches
 

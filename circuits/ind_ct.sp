@@ -1,8 +1,8 @@
 .subckt ind_ct p n ct
 
 * the pdk has no inductor model, so ideal l, r, c and k stand in for the drawn centre-tapped spiral
-* 2.30 nh differential resonates the extracted summing node at 5.8 ghz, with series loss for q = 10 there
-.param lhalf=0.72n kcoup=0.6 qind=10 fres=5.8g
+* 2.66 nh differential resonates the extracted summing node at 5.8 ghz, with series loss for q = 10 there
+.param lhalf=0.83n kcoup=0.6 qind=10 fres=5.8g
 .param rhalf={2*3.14159265*fres*lhalf*(1+kcoup)/qind}
 
 l1 p a {lhalf}

@@ -92,5 +92,5 @@ xq_p out_p gq_p go_q4 go_q3 go_q2 go_q1 go_q0 gd_q4 gd_q3 gd_q2 gd_q1 gd_q0 vdd 
 xq_n out_n gq_n go_q4 go_q3 go_q2 go_q1 go_q0 gd_q4 gd_q3 gd_q2 gd_q1 gd_q0 vdd vss vga_leg
 
 * summing node
-xrload out_p out_n vss rppd w=2u l=10.7u ; 1.4 kohm across the tank sets about +9 db and a loaded q near 4
+xrload out_p out_n vss rppd w=2u l=16u ; 2.1 kohm across the tank sets the gain and a loaded q near 6
 .ends vga_core

@@ -60,6 +60,13 @@ A note inside a printed number
    ngspice's "Starting dynamic gmin stepping" note on stderr landed in the middle of a printed response. The
    bench now keeps stderr in a file of its own.
 
+Trim residual over mismatch
+   With six mismatch samples at each corner the search ended up to 1.68 LSB from the balance code (ff_cold,
+   sample 4), though the trimmed imbalance stayed below 0.19 dB. The charge pump's two branches were four units
+   of 4/2 um each. Units of 8/4 um brought the ff_cold spread to -1.18 to +0.68 LSB; 4/8 um units gave exactly the
+   codes of the first design, and 16/4 um units moved every code about one step low (ff_cold nominal at 25 against
+   a balance of 26.5). The 8/4 um units are kept. The miss is listed with its figure.
+
 VGA
 ---
 
@@ -87,3 +94,34 @@ Repeated transients in one run
 
 No compression within the first sweep
    Gain fell only 0.2 dB at 0 dBm, so the compression point could not be found. The sweep now reaches +8 dBm.
+
+Sweep decks ran out of memory
+   A mismatch sample of the top bench was killed at 3.4 GB, and one of the vga bench at 3.7 GB. Each of the 64
+   AC points kept a plot of every node. The decks now save only the nodes they read and drop each plot once
+   printed, which takes eight points from 608 MB to 72 MB.
+
+Summing node tuned by its wire load
+   The states rotated by +3 to +4.5 degrees mid-quadrant at tt, with the error near zero on the axes and a
+   diagonal gain 1.5 dB low. An on output unit loads the node with about 50 uS, and the diagonal has 44 units on
+   against 31 on the axes, so a tank that is not at resonance turns the diagonal states. Removing the 20 fF wire
+   estimate from each side alone took the mid-quadrant error from 3.86 to 2.05 degrees. The rotation of the
+   diagonal against the sum of the two axes crosses zero at 5.62 GHz on the schematic. The tank is now tuned to
+   the extracted summing node.
+
+Gains of the two VGAs set apart
+   Each steering bias set its CS gate from its own 1.08/0.13 um diode, so the ratio of the two VGA gains, which
+   no trim corrects, moved by -1.1 to +1.6 dB over mismatch. One reference of sixteen 1.08 um fingers at 800 uA
+   now sets the CS gates of both VGAs. A first reference of 16/1 um PMOS units ran 8 mV low at ss_hot against
+   the 4/1 um diode it copies, which cost 0.46 dB of gain, so each unit is four fingers of the 4 um device.
+
+Output coupled to the tail inside each unit
+   The first drawn core fed the input through at code 0 at -29 dB, against -73 dB on the schematic, and its phase
+   variation was 8.7 degrees at tt. The metal between the drain and source strips of each output unit couples
+   out to its own leg's tail, about 0.86 fF a unit. Each row's out line now runs between two lines of the
+   opposite leg's tail, which adds an equal coupling of opposite sign.
+
+Gain lost to the drawn summing node
+   The drawn core put 139 fF of wiring on each side of the summing node against the 20 fF estimate, so the tank
+   was retuned from 0.96 to 0.72 nH a half and its parallel loss resistance fell with it. Peak gain at ss_hot
+   with the trim held at 16 fell from +0.16 dB on the schematic to -2.48 dB. The vga bench now runs the search
+   first, as the macro does, and read -1.81 dB after trim, with a mismatch sample at -2.54 dB.

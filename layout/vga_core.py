@@ -12,7 +12,9 @@ top = layout.create_cell("vga_core")
 POLY, CONT = layout.layer(5, 0), layout.layer(6, 0)
 METAL1, VIA1, METAL2 = layout.layer(8, 0), layout.layer(19, 0), layout.layer(10, 0)
 VIA2, METAL3 = layout.layer(29, 0), layout.layer(30, 0)
-PIN3 = layout.layer(30, 2)
+VIA3, METAL4 = layout.layer(49, 0), layout.layer(50, 0)
+VIA4, METAL5 = layout.layer(66, 0), layout.layer(67, 0)
+PIN1, PIN3, PIN5 = layout.layer(8, 2), layout.layer(30, 2), layout.layer(67, 2)
 
 
 def nm(value):
@@ -24,25 +26,27 @@ def device(name, **parameters):
 
 
 # kit pcells
-unit = device("nmos", w="8u", l="0.13u", ng=2)
-piece = device("nmos", w="12u", l="0.13u", ng=6)
+LOAD_LENGTH = 16.0
+pcell_unit = device("nmos", w="8u", l="0.13u", ng=2)
+pcell_piece = device("nmos", w="12u", l="0.13u", ng=6)
 end_dummy = device("nmos", w="4u", l="0.13u", ng=2)
 hold = {bit: device("nmos", w=f"{0.8 * 2**bit:g}u", l="0.2u", ng=2**bit) for bit in range(5)}
-load = device("rppd", w="2u", l="10.7u")
+load = device("rppd", w="2u", l=f"{LOAD_LENGTH:g}u")
 
 
 class Frame:
-    def __init__(self, trans=db.Trans()):
+    def __init__(self, trans=db.Trans(), cell=top):
         self.trans = trans
+        self.cell = cell
 
     def moved(self, x, y, mirror=False):
-        return Frame(self.trans * db.Trans(0, mirror, nm(x), nm(y)))
+        return Frame(self.trans * db.Trans(0, mirror, nm(x), nm(y)), self.cell)
 
     def box(self, layer, x1, y1, x2, y2):
-        top.shapes(layer).insert(db.Box(nm(x1), nm(y1), nm(x2), nm(y2)).transformed(self.trans))
+        self.cell.shapes(layer).insert(db.Box(nm(x1), nm(y1), nm(x2), nm(y2)).transformed(self.trans))
 
     def place(self, cell, x, y):
-        top.insert(db.CellInstArray(cell.cell_index(), self.trans * db.Trans(nm(x), nm(y))))
+        self.cell.insert(db.CellInstArray(cell.cell_index(), self.trans * db.Trans(nm(x), nm(y))))
 
     def cuts(self, layer, x1, y1, x2, y2):
         # 0.19 um cuts on a 0.48 um pitch, which also meets the spacing of large via arrays
@@ -62,9 +66,43 @@ class Frame:
     def contact(self, x, y):
         self.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
 
-    def label(self, text, x, y):
-        self.box(PIN3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        top.shapes(PIN3).insert(db.Text(text, self.trans * db.Trans(nm(x), nm(y))))
+    def stack(self, low, high, x1, y1, x2, y2):
+        # via cuts from metal low to metal high with pads between
+        cuts = [VIA1, VIA2, VIA3, VIA4]
+        pads = [METAL1, METAL2, METAL3, METAL4, METAL5]
+        for level in range(low, high):
+            self.cuts(cuts[level - 1], x1, y1, x2, y2)
+            if level > low:
+                self.box(pads[level - 1], x1, y1, x2, y2)
+
+    def label(self, text, x, y, pin=PIN3):
+        self.box(pin, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.cell.shapes(pin).insert(db.Text(text, self.trans * db.Trans(nm(x), nm(y))))
+
+
+# kit devices with each drain contacted over a short band only. a drain strip along the whole finger
+# couples about 0.1 ff/um to the source strips beside it, which loads the summing node twice over once
+# neutralised, and the tails. the added drain resistance is in series with a high-impedance output
+# or with the low impedance of the common-gate sources.
+def trimmed(device, name, strips, via, height):
+    cell = layout.create_cell(name)
+    drains = [nm(0.66 + 0.51 * (strip - 1)) for strip in strips]
+    for layer in layout.layer_indexes():
+        shapes = device.begin_shapes_rec(layer)
+        while not shapes.at_end():
+            centre = shapes.shape().bbox().transformed(shapes.trans()).center().x
+            if not (centre in drains and layer in (METAL1, PIN1, CONT)):
+                cell.shapes(layer).insert(shapes.shape(), shapes.trans())
+            shapes.next()
+    # contact band, kept inside the diffusion
+    local = Frame(cell=cell)
+    middle = min(max(via, 0.335), height - 0.335)
+    for strip in strips:
+        x = 0.66 + 0.51 * (strip - 1)
+        local.box(METAL1, x - 0.08, middle - 0.315, x + 0.08, middle + 0.315)
+        local.contact(x, middle - 0.185)
+        local.contact(x, middle + 0.185)
+    return cell
 
 
 # unit order in a row: pairs of one group sit at mirrored places, bit 0 output and dump share the centre pair
@@ -79,6 +117,8 @@ def unit_order():
     return outer + [("o", 0), ("d", 0)] + outer[::-1]
 
 
+DRAIN_VIA = 2.0
+unit = trimmed(pcell_unit, "unit", [1], DRAIN_VIA, 4.0)
 ORDER = unit_order()
 LINES = [(side, bit) for side in ("o", "d") for bit in (4, 3, 2, 1, 0)]
 
@@ -89,9 +129,14 @@ RIGHT_DUMMY = FIRST_UNIT + 62 * UNIT_PITCH + 0.51
 ROW_END = FIRST_UNIT + 62 * UNIT_PITCH + 0.25
 ROW_CENTRE = FIRST_UNIT + 31 * UNIT_PITCH
 TAIL_BUS = (-1.05, -0.35)
-VDD_BUS = (3.3, 3.9)
-OUT_LINE = (2.11, 2.61)
-FLANKS = [(1.67, 1.87), (2.85, 3.05)]
+OUT_PAD = (DRAIN_VIA - 0.25, DRAIN_VIA + 0.25)
+VDD_BUS = (OUT_PAD[1] + 0.95, OUT_PAD[1] + 2.15)
+OUT_LINE = (DRAIN_VIA - 0.6, DRAIN_VIA + 0.6)
+HOLD_Y = 2.49
+FLANK_SPACE = 0.5
+FLANKS = [(OUT_LINE[0] - FLANK_SPACE - 0.3, OUT_LINE[0] - FLANK_SPACE),
+          (OUT_LINE[1] + FLANK_SPACE, OUT_LINE[1] + FLANK_SPACE + 0.3)]
+FLANK_END = 43.1
 GATE_BAR = (4.18, 4.48)
 HOLD_START = RIGHT_DUMMY + 2.12
 HOLD_END = HOLD_START + 0.58 * 31 + 0.9 * 5 - 0.6
@@ -110,7 +155,8 @@ VDD_X = 40.1
 Q_LINE_X = [41.5 + 0.6 * index for index in range(10)]
 ROW_X = 48.0
 LOAD_X = ROW_X + HOLD_END + 0.8
-STRAP_X = LOAD_X + 0.5
+STRAP_X = LOAD_X + 0.4
+STRAP_WIDTH = 1.2
 I_LINE_X = [141.0 + 0.6 * index for index in range(10)]
 RING_X = (0.0, 148.3)
 RAIL = 0.4
@@ -118,9 +164,13 @@ Q_ROW_Y = 10.24
 I_ROW_Y = Q_ROW_Y + 4.1
 RING_Y = I_ROW_Y + 10.16
 CS_ACTIV = 0.8
-CS_TRACKS = [1.0, 1.41, None, 2.23, 2.64]
+CS_TRACKS = [1.0, 1.455, None, 2.23, 2.685]
+RAISED = (1, 4)
+TRACK_DROP = 32.8
 CS_LINES = [3.7, 4.7, 5.7, 6.7, 7.7]
 SHIELD = 2
+PIECES = {track: trimmed(pcell_piece, f"piece_{track}", [1, 3, 5], CS_TRACKS[track] - CS_ACTIV, 2.0)
+          for track in (0, 1, 3, 4)}
 
 
 def draw_row(frame, reach, lines, tail_left, flank_left, vdd_left, out_right):
@@ -133,20 +183,19 @@ def draw_row(frame, reach, lines, tail_left, flank_left, vdd_left, out_right):
         target = line_y(LINES.index((side, bit)))
         frame.box(METAL1, x + 0.555, GATE_BAR[0] + 0.02, x + 0.765, target + 0.145)
         frame.via1(x + 0.66, target)
+        frame.via1(x + 0.66, DRAIN_VIA)
         if side == "o":
-            centre = sum(OUT_LINE) / 2
-            frame.via1(x + 0.66, centre)
-            frame.box(METAL2, x + 0.51, centre - 0.25, x + 0.81, centre + 0.25)
-            frame.box(VIA2, x + 0.565, centre - 0.095, x + 0.755, centre + 0.095)
+            frame.box(METAL2, x + 0.51, OUT_PAD[0], x + 0.81, OUT_PAD[1])
+            frame.stack(2, 5, x + 0.51, OUT_PAD[0], x + 0.81, OUT_PAD[1])
         else:
-            frame.via1(x + 0.66, sum(VDD_BUS) / 2)
+            frame.box(METAL2, x + 0.56, DRAIN_VIA - 0.145, x + 0.76, VDD_BUS[0])
     for index in range(63):
         x = FIRST_UNIT + index * UNIT_PITCH + 0.07
         frame.box(METAL1, x, TAIL_BUS[1], x + 0.16, 0)
 
     # end dummies, every terminal on vss
     for x in (0.0, RIGHT_DUMMY):
-        frame.place(unit, x, 0)
+        frame.place(pcell_unit, x, 0)
         frame.box(POLY, x + 0.34, GATE_BAR[0], x + 0.98, GATE_BAR[1])
         frame.contact(x + 0.66, sum(GATE_BAR) / 2)
         frame.box(METAL1, x + 0.07, 4.0, x + 1.25, GATE_BAR[1] + 0.03)
@@ -156,16 +205,18 @@ def draw_row(frame, reach, lines, tail_left, flank_left, vdd_left, out_right):
     x = HOLD_START
     for bit in (4, 3, 2, 1, 0):
         fingers = 2**bit
-        frame.place(hold[bit], x, 2.69)
-        frame.box(POLY, x + 0.29, 2.21, x + 0.58 * fingers + 0.01, 2.51)
+        frame.place(hold[bit], x, HOLD_Y)
+        bar = HOLD_Y - 0.33
+        frame.box(POLY, x + 0.29, bar - 0.15, x + 0.58 * fingers + 0.01, bar + 0.15)
         centres = [x + 0.44 + 0.58 * finger for finger in range(fingers)]
-        frame.box(METAL1, centres[0] - 0.16, 2.215, centres[-1] + 0.16, 2.505)
+        frame.box(METAL1, centres[0] - 0.16, bar - 0.145, centres[-1] + 0.16, bar + 0.145)
         for centre in centres:
-            frame.contact(centre, 2.36)
-            frame.box(VIA1, centre - 0.095, 2.265, centre + 0.095, 2.455)
-        frame.box(METAL1, x + 0.07, 3.49, x + 0.58 * fingers + 0.23, 3.77)
+            frame.contact(centre, bar)
+        middle = (centres[0] + centres[-1]) / 2
+        frame.stack(1, 5, middle - 0.3, bar - 0.145, middle + 0.3, bar + 0.145)
+        frame.box(METAL1, x + 0.07, HOLD_Y + 0.8, x + 0.58 * fingers + 0.23, HOLD_Y + 1.08)
         target = line_y(LINES.index(("o", bit)))
-        frame.box(METAL1, x + 0.045, 3.49, x + 0.255, target + 0.145)
+        frame.box(METAL1, x + 0.045, HOLD_Y + 0.8, x + 0.255, target + 0.145)
         frame.via1(x + 0.15, target)
         x += 0.58 * fingers + 0.9
 
@@ -178,17 +229,15 @@ def draw_row(frame, reach, lines, tail_left, flank_left, vdd_left, out_right):
     frame.cuts(VIA2, 0.3, TAIL_BUS[0], 1.0, TAIL_BUS[1])
     frame.cuts(VIA2, ROW_CENTRE - 1.2, TAIL_BUS[0], ROW_CENTRE + 1.2, TAIL_BUS[1])
 
-    # out line between two lines of the opposite leg's tail. they cancel the drain to source coupling
-    # inside the output units (about 0.86 ff a unit), which otherwise feeds the input through at code 0.
-    # the lower line runs on over part of the hold devices until the two couplings match.
+    # supply bus for the dump units
     frame.box(METAL2, vdd_left, VDD_BUS[0], ROW_END, VDD_BUS[1])
-    frame.box(METAL2, HOLD_START, OUT_LINE[0], out_right, OUT_LINE[1])
-    frame.box(METAL3, FIRST_UNIT, OUT_LINE[0], out_right, OUT_LINE[1])
-    frame.cuts(VIA2, HOLD_START, OUT_LINE[0], HOLD_START + 1.0, OUT_LINE[1])
-    for (low, high), end in zip(FLANKS, (HOLD_START + 10.0, ROW_END)):
-        frame.box(METAL2, flank_left, low, 1.0, high)
-        frame.box(METAL3, 0.3, low, end, high)
-        frame.cuts(VIA2, 0.3, low, 1.0, high)
+
+    # out line on metal5, 1.2 um wide for up to 2.2 ma, between two lines of the opposite leg's tail.
+    # they cancel the drain to source coupling inside the output units, which otherwise feeds the
+    # input through at code 0. their length sets the balance.
+    frame.box(METAL5, FIRST_UNIT, OUT_LINE[0], out_right, OUT_LINE[1])
+    for low, high in FLANKS:
+        frame.box(METAL5, flank_left, low, FLANK_END, high)
 
     # gate lines
     for index, (left, right) in enumerate(lines):
@@ -205,7 +254,7 @@ def draw_half(side, sign):
     legs = [f"i_{side}", f"q_{side}", f"q_{other}", f"i_{other}"]
     for index, leg in enumerate(legs + legs[::-1]):
         x = CS_START + 1.02 + 3.06 * index
-        half.place(piece, x, CS_ACTIV)
+        half.place(PIECES[track[leg]], x, CS_ACTIV)
         half.box(POLY, x + 0.34, CS_ACTIV + 2.18, x + 3.02, CS_ACTIV + 2.48)
         for strip in range(1, 6):
             half.contact(x + 0.15 + 0.51 * strip, CS_ACTIV + 2.33)
@@ -213,7 +262,11 @@ def draw_half(side, sign):
         half.box(METAL1, x + 1.575, CS_ACTIV + 2.25, x + 1.785, CS_LINES[line[leg]] + 0.145)
         half.via1(x + 1.68, CS_LINES[line[leg]])
         for strip in (1, 3, 5):
-            half.via1(x + 0.15 + 0.51 * strip, CS_TRACKS[track[leg]])
+            centre, y = x + 0.15 + 0.51 * strip, CS_TRACKS[track[leg]]
+            half.via1(centre, y)
+            if track[leg] in RAISED:
+                half.box(METAL2, centre - 0.12, y - 0.145, centre + 0.12, y + 0.465)
+                half.box(VIA2, centre - 0.095, y - 0.095, centre + 0.095, y + 0.095)
         for strip in (0, 2, 4, 6):
             half.box(METAL1, x + 0.07 + 0.51 * strip, RAIL - 0.05, x + 0.23 + 0.51 * strip, CS_ACTIV)
 
@@ -227,9 +280,20 @@ def draw_half(side, sign):
         for strip in (0.07, 0.58, 1.09):
             half.box(METAL1, x + strip, RAIL - 0.05, x + strip + 0.16, CS_ACTIV)
     half.box(METAL2, 1.0, CS_LINES[SHIELD] - 0.15, CS_START + 26.82, CS_LINES[SHIELD] + 0.15)
+
+    # tail tracks alternate between metal2 and metal3 over the array, so no two tails run side by side
+    # on one layer, and drop to metal2 before the first tail vertical
     for leg in legs:
         low, high = CS_TRACKS[track[leg]] - 0.1, CS_TRACKS[track[leg]] + 0.1
-        half.box(METAL2, CS_START + 1.0, low, TAIL_X[leg] + 0.8, high)
+        if track[leg] in RAISED:
+            half.box(METAL3, CS_START + 1.0, low, TRACK_DROP + 0.5, high)
+            half.cuts(VIA2, TRACK_DROP, low, TRACK_DROP + 0.5, high)
+            half.box(METAL2, TRACK_DROP, low, TAIL_X[leg] + 0.8, high)
+        else:
+            half.box(METAL2, CS_START + 1.0, low, TAIL_X[leg] + 0.8, high)
+
+    # common-source gate lines
+    for leg in legs:
         low, high = CS_LINES[line[leg]] - 0.15, CS_LINES[line[leg]] + 0.15
         half.box(METAL2, GATE_X[leg], low, CS_START + 25.0, high)
 
@@ -257,7 +321,7 @@ def draw_half(side, sign):
             reach = direction * (RING_Y + 0.4 - y)
         leg, opposite = f"{vga}_{side}", f"{vga}_{other}"
         draw_row(half.moved(ROW_X, y, mirror), reach, lines, TAIL_X[leg] - ROW_X, TAIL_X[opposite] - ROW_X,
-                 VDD_X - ROW_X, STRAP_X + 1.0 - ROW_X)
+                 VDD_X - ROW_X, STRAP_X + STRAP_WIDTH - ROW_X)
 
         # tail vertical: both common-source rows, the row's tail bus and the mirrored row's out flanks
         x = TAIL_X[leg]
@@ -270,7 +334,7 @@ def draw_half(side, sign):
         half.cuts(VIA2, x, -mirrored - 0.1, x + 0.8, -mirrored + 0.1)
         half.cuts(VIA2, x, bus[0], x + 0.8, bus[1])
         for low, high in flanks:
-            half.cuts(VIA2, x, -high, x + 0.8, -low)
+            half.stack(3, 5, x, -high, x + 0.8, -low)
 
         # supply and gate line verticals meet their mirror images on the axis
         low, high = span(*VDD_BUS)
@@ -287,13 +351,11 @@ def draw_half(side, sign):
     half.cuts(VIA1, VSS_X, RING_Y, VSS_X + 0.8, RING_Y + 0.78)
     half.cuts(VIA2, VSS_X, RING_Y, VSS_X + 0.8, RING_Y + 0.78)
 
-    # out strap down to its end of the load
-    terminal = 5.35 + 0.13
-    half.box(METAL3, STRAP_X, terminal, STRAP_X + 1.0, I_ROW_Y + OUT_LINE[1])
-    half.box(METAL2, STRAP_X, terminal, STRAP_X + 1.0, terminal + 0.3)
-    half.cuts(VIA1, STRAP_X, terminal, STRAP_X + 1.0, terminal + 0.3)
-    half.cuts(VIA2, STRAP_X, terminal, STRAP_X + 1.0, terminal + 0.3)
-    half.label(f"out_{side}", STRAP_X + 0.5, 9.0)
+    # out strap joining both rows and its end of the load
+    terminal = LOAD_LENGTH / 2 + 0.13
+    half.box(METAL5, STRAP_X, Q_ROW_Y - OUT_LINE[1], STRAP_X + STRAP_WIDTH, I_ROW_Y + OUT_LINE[1])
+    half.stack(1, 5, STRAP_X, terminal, STRAP_X + STRAP_WIDTH, terminal + 0.3)
+    half.label(f"out_{side}", STRAP_X + STRAP_WIDTH / 2, 12.0, PIN5)
 
 
 draw_half("p", 1)
@@ -301,7 +363,7 @@ draw_half("n", -1)
 core = Frame()
 
 # load across the summing node
-core.place(load, LOAD_X, -5.35)
+core.place(load, LOAD_X, -LOAD_LENGTH / 2)
 
 # vss rail on the axis over a substrate tie
 rail_end = ROW_X + RIGHT_DUMMY + 1.6

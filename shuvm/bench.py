@@ -100,6 +100,31 @@ def state_pins(setting, vdd_dig, enable=1):
     return lines
 
 
+def logic_pins(code, vdd_dig):
+    """The logic's outputs on pin sources as after the search: the trim at its code, the rest low."""
+    lines = []
+    for name in LOGIC_OUTPUTS:
+        bit = int(name[-1]) if name.startswith("trim") else None
+        lines += pin(name, _level(code >> bit & 1, vdd_dig) if bit is not None else 0)
+    return lines
+
+
+def read_named(text, tag, names):
+    """Values that a deck echoed as 'tag name value', each exactly once."""
+    found = {}
+    for name in names:
+        matches = re.findall(rf"(?m)^{re.escape(tag)} {re.escape(name)} (\S+)$", text)
+        if len(matches) != 1:
+            raise BenchError(f"the deck printed '{tag} {name}' {len(matches)} times, not once")
+        try:
+            found[name] = float(matches[0])
+        except ValueError:
+            raise BenchError(f"garbled line: {tag} {name} {matches[0]}") from None
+        if not np.isfinite(found[name]):
+            raise BenchError(f"{tag} {name} is not finite")
+    return found
+
+
 def probe_lines(transient):
     """The probe nodes' levels at the operating point that starts the run. d_cosim loses its ports when an op
     precedes the transient in one run, so the transient deck reads them at time zero."""

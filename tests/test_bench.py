@@ -54,3 +54,24 @@ def test_probes_must_agree():
         bench.same_chip(first, first | {"xdut.xvbias_q.pref": 0.6541})
     with pytest.raises(bench.BenchError):
         bench.read_probes(text.replace("probe xdut.vg_cs", "probe xdut.other"))
+
+
+def test_named_values_read_once():
+    text = "margin cs_p 0.125\nmargin cg_p -0.02\nnoise\n"
+    assert bench.read_named(text, "margin", ["cs_p", "cg_p"]) == {"cs_p": 0.125, "cg_p": -0.02}
+    with pytest.raises(bench.BenchError):
+        bench.read_named(text, "margin", ["cs_p", "cs_n"])
+    with pytest.raises(bench.BenchError):
+        bench.read_named(text + "margin cs_p 0.2\n", "margin", ["cs_p"])
+    with pytest.raises(bench.BenchError):
+        bench.read_named("margin cs_p 0.1x\n", "margin", ["cs_p"])
+    with pytest.raises(bench.BenchError):
+        bench.read_named("margin cs_p nan\n", "margin", ["cs_p"])
+
+
+def test_logic_pins_hold_the_code():
+    lines = "\n".join(bench.logic_pins(0b10110, 1.2))
+    for bit, level in zip(range(5), ["0", "1.2", "1.2", "0", "1.2"]):
+        assert f"vtrim{bit} drv_trim{bit} 0 dc {level}\n" in lines + "\n"
+    for name in ("cal_en", "cal_reset", "cal_charge", "cal_strobe"):
+        assert f"v{name} drv_{name} 0 dc 0\n" in lines + "\n"
