@@ -76,8 +76,7 @@ vcal_strobe drv_cal_strobe 0 dc 0
 rcal_strobe drv_cal_strobe cal_strobe 1k
 
 * the bias stack and its mirror start far from zero, so newton needs a hint to avoid gmin stepping on every point
-.nodeset v(xdut.xvbias_i.vst)=0.9 v(xdut.xvbias_q.vst)=0.9 v(xdut.xvbias_i.pref)=0.7 v(xdut.xvbias_q.pref)=0.7
-+ v(xdut.xvbias_i.tailref)=0.35 v(xdut.xvbias_q.tailref)=0.35 v(xdut.vg_cs)=0.7
+.nodeset v(xdut.vst)=0.9 v(xdut.xbias.pref)=0.7 v(xdut.xbias.tailref)=0.35 v(xdut.vg_cs)=0.7
 
 
 

@@ -31,7 +31,7 @@ def headroom_deck(run, code):
         ".control",
         "op",
         "let vdsat_cs = @n.xdut.xbias.xcsref.nsg13_lv_nmos[vdss]",
-        "let vdsat_cg = @n.xdut.xvbias_i.xcgref.nsg13_lv_nmos[vdss]",
+        "let vdsat_cg = @n.xdut.xbias.xcgref.nsg13_lv_nmos[vdss]",
     ]
     for leg in ("p", "n"):
         tail = f"v(xdut.xcore.xi_{leg}_tail)"

@@ -18,7 +18,7 @@ vss vss 0 dc 0
 vmix vmix 0 dc 1.2
 xibias ibias bias_source
 * the calibration sink draws from vdd, as there is no charge pump here
-xbias ibias vg_cs vdd vcm vdd vss bias
+xbias ibias vg_cs vst vdd vcm vdd vss bias
 
 * 100 ohm differential sources in place of the polyphase filter, at the switch common mode
 vrf_i_p src_i_p vcm dc 0 ac 0.5
@@ -34,9 +34,9 @@ rrf_q_n src_q_n q_n 50
 xqsw_i i_p i_n gi_p gi_n sign_i en vcm vg_cs vdd vss qsw
 xqsw_q q_p q_n gq_p gq_n sign_q en vcm vg_cs vdd vss qsw
 xvbias_i code_i4 code_i3 code_i2 code_i1 code_i0 en
-+ go_i4 go_i3 go_i2 go_i1 go_i0 gd_i4 gd_i3 gd_i2 gd_i1 gd_i0 vg_cs vdd vss vga_bias
++ go_i4 go_i3 go_i2 go_i1 go_i0 gd_i4 gd_i3 gd_i2 gd_i1 gd_i0 vst vdd vss vga_bias
 xvbias_q code_q4 code_q3 code_q2 code_q1 code_q0 en
-+ go_q4 go_q3 go_q2 go_q1 go_q0 gd_q4 gd_q3 gd_q2 gd_q1 gd_q0 vg_cs vdd vss vga_bias
++ go_q4 go_q3 go_q2 go_q1 go_q0 gd_q4 gd_q3 gd_q2 gd_q1 gd_q0 vst vdd vss vga_bias
 
 * core, tank, coupling into the mixer
 xcore out_p out_n gi_p gi_n gq_p gq_n
@@ -85,8 +85,7 @@ rcode_q1 drv_code_q1 code_q1 1k
 vcode_q0 drv_code_q0 0 dc 0
 rcode_q0 drv_code_q0 code_q0 1k
 
-.nodeset v(xvbias_i.vst)=0.9 v(xvbias_q.vst)=0.9 v(xvbias_i.pref)=0.7 v(xvbias_q.pref)=0.7
-+ v(xvbias_i.tailref)=0.35 v(xvbias_q.tailref)=0.35 v(vg_cs)=0.7
+.nodeset v(vst)=0.9 v(xbias.pref)=0.7 v(xbias.tailref)=0.35 v(vg_cs)=0.7
 
 .control
 let high = @ven[dc]

@@ -1,6 +1,6 @@
 * reference mirrors and switch common mode
 
-.subckt bias ibias vg_cs iref_cp vcm vdd vss
+.subckt bias ibias vg_cs vst iref_cp vcm vdd vss
 
 * input diode, five units of 10 ua
 xmn_d0 ibias ibias vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long channel for matching and output resistance
@@ -47,6 +47,15 @@ xmp_cs19 iref_cs pgate vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps
 xcsref iref_cs vg_cs vss vss sg13_lv_nmos w=17.28u l=0.13u ng=16 as=3.6072p ad=3.2832p ps=26.12u pd=23.36u ; 1/2.8 of one cs at the same current density; its offset moves both gains together, 0.1 db a mv, so it is wide
 xrcs iref_cs vg_cs vss rppd w=1u l=20u ; carries no dc, so the device stays diode connected
 xccs vg_cs vss cap_cmim w=26u l=26u ; 1 pf, quiet gate bias for every gate feed of both switches
+
+* steering bias shared by both vgas, so the ratio of their gains does not hang on two mirrors
+xmir pref vg_cs vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u ; 1.3 units of the cs reference's 1.08 um finger, one cg unit current
+xpref pref pref vdd vdd sg13_lv_pmos w=256u l=1u ng=32 as=51.04p ad=48.64p ps=284.76u pd=268.16u ; weak inversion, vdsat near 0.11 v
+xpst vst pref vdd vdd sg13_lv_pmos w=256u l=1u ng=32 as=51.04p ad=48.64p ps=284.76u pd=268.16u ; stays saturated with 0.13 v across it at ss_cold
+xcgref vst vst tailref vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; copy of one cg unit at unit current, source at the tail level
+xrtail tailref vss vss rppd w=1u l=20.5u ; 5.4 kohm puts the cs drain 0.1 v above its vdsat at ss_cold
+xcst_i vst vss cap_cmim w=36u l=36u ; 2 pf for each vga's on gate lines
+xcst_q vst vss cap_cmim w=36u l=36u
 
 * common-mode divider, vdd/5
 xrv0 vcm vss vss rppd w=1u l=19u ; 5k units, 48 ua in all

@@ -5,7 +5,7 @@
 + trim4 trim3 trim2 trim1 trim0 cal_en cal_reset cal_charge cal_strobe cal_cmp
 
 * references
-xbias ibias vg_cs iref_cp vcm vdd vss bias
+xbias ibias vg_cs vst iref_cp vcm vdd vss bias
 
 * quadrature split
 xppf rf_in_p rf_in_n i_p i_n q_p q_n trim4 trim3 trim2 trim1 trim0 vcm vdd vss ppf
@@ -16,9 +16,9 @@ xqsw_q q_p q_n gq_p gq_n sign_q en vcm vg_cs vdd vss qsw
 
 * steering bias
 xvbias_i code_i4 code_i3 code_i2 code_i1 code_i0 en
-+ go_i4 go_i3 go_i2 go_i1 go_i0 gd_i4 gd_i3 gd_i2 gd_i1 gd_i0 vg_cs vdd vss vga_bias
++ go_i4 go_i3 go_i2 go_i1 go_i0 gd_i4 gd_i3 gd_i2 gd_i1 gd_i0 vst vdd vss vga_bias
 xvbias_q code_q4 code_q3 code_q2 code_q1 code_q0 en
-+ go_q4 go_q3 go_q2 go_q1 go_q0 gd_q4 gd_q3 gd_q2 gd_q1 gd_q0 vg_cs vdd vss vga_bias
++ go_q4 go_q3 go_q2 go_q1 go_q0 gd_q4 gd_q3 gd_q2 gd_q1 gd_q0 vst vdd vss vga_bias
 
 * vga pair and summing node
 xcore out_p out_n gi_p gi_n gq_p gq_n

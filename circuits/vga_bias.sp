@@ -1,12 +1,4 @@
-.subckt vga_bias code4 code3 code2 code1 code0 en go4 go3 go2 go1 go0 gd4 gd3 gd2 gd1 gd0 vg_cs vdd vss
-
-* steering bias reference
-xmir pref vg_cs vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u ; 1.3 units of the cs reference's 1.08 um finger, one cg unit current
-xpref pref pref vdd vdd sg13_lv_pmos w=256u l=1u ng=32 as=51.04p ad=48.64p ps=284.76u pd=268.16u ; weak inversion, vdsat near 0.11 v
-xpst vst pref vdd vdd sg13_lv_pmos w=256u l=1u ng=32 as=51.04p ad=48.64p ps=284.76u pd=268.16u ; stays saturated with 0.13 v across it at ss_cold
-xcgref vst vst tailref vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; copy of one cg unit at unit current, source at the tail level
-xrtail tailref vss vss rppd w=1u l=20.5u ; 5.4 kohm puts the cs drain 0.1 v above its vdsat at ss_cold
-xcst vst vss cap_cmim w=36u l=36u ; 2 pf behind every on gate line
+.subckt vga_bias code4 code3 code2 code1 code0 en go4 go3 go2 go1 go0 gd4 gd3 gd2 gd1 gd0 vst vdd vss
 
 * enable
 xen_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static logic, minimum gate load on the pin

@@ -19,7 +19,7 @@ TRIAL_PERIODS = 4
 BITS = 5
 RESET_CODE = 16
 # nodes whose dc level moves with mismatch and not with the search state
-PROBES = ["xdut.vcm", "xdut.vg_cs", "xdut.xvbias_i.pref", "xdut.xvbias_q.pref"]
+PROBES = ["xdut.vcm", "xdut.vg_cs", "xdut.vst"]
 LOGIC_OUTPUTS = ["trim4", "trim3", "trim2", "trim1", "trim0", "cal_en", "cal_reset", "cal_charge", "cal_strobe"]
 
 

@@ -46,12 +46,11 @@ def test_missing_or_garbled_points_fail(text):
 
 
 def test_probes_must_agree():
-    text = ("probe xdut.vcm 0.24\nprobe xdut.vg_cs 0.70388\nprobe xdut.xvbias_i.pref 0.6512\n"
-            "probe xdut.xvbias_q.pref 0.6534\n")
+    text = "probe xdut.vcm 0.24\nprobe xdut.vg_cs 0.70388\nprobe xdut.vst 0.9034\n"
     first = bench.read_probes(text)
     bench.same_chip(first, dict(first))
     with pytest.raises(bench.BenchError):
-        bench.same_chip(first, first | {"xdut.xvbias_q.pref": 0.6541})
+        bench.same_chip(first, first | {"xdut.vst": 0.9041})
     with pytest.raises(bench.BenchError):
         bench.read_probes(text.replace("probe xdut.vg_cs", "probe xdut.other"))
 
