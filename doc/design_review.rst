@@ -151,3 +151,126 @@ against the specification alone, with hand calculation and single-device runs of
        signoff run). The switches take a 1 degree line of their own in the quadrature budget, and the model's
        filter must carry the lag.
      - rows ``quadrature_error`` and ``quadrature_error_mismatch``
+
+Review of the first landing
+---------------------------
+
+The first landing was reviewed on its schematic runs, mismatch samples and bench logs. The cases below were
+each shown with a run and then fixed or listed. Figures after a fix come from ``signoff sim signoff/shuvm.toml
+top --corner tt`` and ``vga --corner ss_hot`` on the tree of commit cd7c7d3, each with its six mismatch samples,
+and the iq runs named in the failure note "Trim residual over mismatch".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - serious
+     - The two VGAs had no matched gain: each steering bias set its CS gate from its own 1.08/0.13 um diode, and
+       the ratio of the two gains reaches the output untrimmed. Four samples at tt gave 2.89 to 5.02 degrees RMS
+       phase error against 2.83 nominal, and six samples of the vga bench moved the I/Q gain ratio by -1.1 to
+       +1.6 dB.
+     - One CS gate reference of sixteen 1.08 um fingers at 800 uA in the bias block sets the CS gates of both
+       VGAs, and the four CS devices are one common-centroid group in the drawn core. With that alone the I/Q
+       gain ratio still spread from -0.54 to +0.18 dB at tt and followed the difference of the two steering bias
+       references (8 mV of PMOS gate gave 0.5 dB), so one steering bias reference now serves both VGAs too.
+       Over six samples at tt the ratio then lies within -0.15 and +0.16 dB and the RMS phase error within
+       0.45 and 0.68 degrees (0.43 nominal), extracted core.
+     - project rows ``rms_phase_error_mismatch`` and ``rms_gain_error_mismatch`` (tt and ss_hot) and
+       ``peak_gain_mismatch`` (ss_hot), six samples each; the top bench prints ``iq_gain_ratio_db``
+   * - V2
+     - moderate
+     - A mismatch sample of the vga bench ran out of memory at 3.7 GB, and one of the top bench at 3.4 GB, because
+       every AC point kept a plot of every node.
+     - The sweep decks save only the nodes they read and drop each plot once printed (eight points from 608 MB
+       to 72 MB).
+     - ``peak_gain_mismatch`` and the mismatch rows of the top bench
+   * - V3
+     - moderate
+     - The trim residual was held to 1 LSB only at the nominal corners. Over mismatch it reaches 1.68 LSB at
+       ff_cold, though the trimmed imbalance stays below 0.19 dB.
+     - The charge pump's units were widened from 4/2 to 8/4 um, which took the worst ff_cold sample to 1.18 LSB.
+       Two more attempts (4/8 and 16/4 um) did no better. The row is listed as missed with its figure, and the
+       comparator and replica matching stay open.
+     - project row ``trim_residual`` with six samples at every corner
+   * - V4
+     - moderate
+     - Peak gain had 2.2 dB to spare at ss_hot on the schematic, and one mismatch sample took 1.15 dB. The first
+       drawn core put 139 fF on each side of the summing node, and peak gain at ss_hot fell to -2.48 dB.
+     - The out lines moved to Metal5 with 64 fF a side, the load resistor rose from 1.4 to 2.1 kohm, and the vga
+       bench runs the search first, as the macro does, so its figure is after trim. Peak gain at ss_hot is
+       +0.46 dB extracted, and -0.22 dB in the worst of six samples.
+     - rows ``peak_gain`` and ``peak_gain_mismatch``, extracted core
+   * - V5
+     - moderate
+     - The RMS phase error at tt was a rotation common to every quadrant (+3 to +4.5 degrees mid-quadrant, near
+       zero on the axes, the diagonal gain 1.5 dB low), and it grew across the band (2.01, 2.83 and 3.61 degrees
+       at 5.725, 5.8 and 5.875 GHz), so the tank sat below 5.8 GHz.
+     - An on output unit loads the node with about 50 uS, and the diagonal has 44 units on against 31 on the
+       axes, so a detuned tank turns the diagonal states. The rotation of the diagonal against the sum of the
+       axes crossed zero at 5.62 GHz on the schematic. The tank was retuned on the extracted node to 0.83 nH a
+       half, where the rotation is +0.4 degrees at 5.8 GHz, which offsets half of the 0.9 degree quadrature
+       error at the diagonal. The mid-quadrant error went from +3.86 to +0.08 degrees and the RMS phase error
+       at tt from 2.83 to 0.43 degrees. The diagonal gain deficit stays at 1.6 dB, because it comes from the
+       output conductance and not from the tuning (open item vga_code_gain_error).
+     - row ``rms_phase_error``; the top bench prints ``midquadrant_phase_error_deg`` and
+       ``diagonal_gain_deficit_db``
+
+Review of the changed VGA path
+------------------------------
+
+The changes above (one CS gate and one steering bias reference for both VGAs, the drawn core with its
+neutralised out lines, the 2.1 kohm load and retuned tank, the vga bench after trim, the shorter iq sweep) were
+reviewed against the specification and a written account of the changed plan alone, with hand calculation and
+small decks of the kit's models. Each case was then set against the runs of the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - serious, as read
+     - The summing-node capacitance rises by 1.1 fF for each output unit that is on (34.7 fF from code 0 to 31 a
+       leg), and a capacitor from the gate lines to vss cannot reach the node, so the phase would move about 20
+       degrees over the 20 dB range.
+     - None needed. The hold device's gate is on the summing node and its channel on the group's output gate
+       line, so it is inverted only while the group is off and adds to the node what an on unit takes away. The
+       account given to the review did not say which terminal sits where. The extracted core moves 1.6 degrees
+       at tt and 2.5 degrees at ss_hot over the 20 dB range.
+     - row ``vga_phase_variation`` on the extracted core, in both configurations
+   * - W2
+     - serious, as read
+     - 31 units of 0.86 fF already exceed the 8.65 fF quoted for the own coupling, so own and cross coupling
+       could not cancel, and 18 to 27 fF left over would feed the input through at -30 to -34 dB and move the
+       phase 11 to 16 degrees.
+     - None needed. The quoted figures are the couplings that the extraction adds between out and each tail once
+       the in-unit metal is set against the flanking lines, and they balance (8.98 and 8.98 fF a leg in the final
+       core). The extracted core feeds through at
+       code 0 at -73 dB at tt (vga_core bench) and -69 dB at ss_hot (vga bench), against -29 dB for the first
+       drawn core, whose out lines were not flanked.
+     - ``feedthrough_db`` of both benches; row ``vga_phase_variation``
+   * - W3
+     - moderate, estimated
+     - From 14.5 us per PSP instance and time point, a search transient with the extracted core would take 80 to
+       400 s, and 44 of them 1 to 5 CPU-hours against the 30 minute aim.
+     - None needed. The search transient takes about 70 s of one core with the extracted core, and the whole
+       iq run about 1.5 CPU-minutes now that it sweeps only the codes around the found one. The CI run's time is
+       in the README.
+     - the CI run's time
+   * - W4
+     - minor
+     - The 256/1 um copy of the steering bias reference sits near the edge of saturation at ss (0.118 V against a
+       Vdsat of 0.110 V at ss_cold), so its current falls 5 to 8 % below the diode's and vst follows vdd there.
+     - Not changed. The CS drain margin that vst sets is printed by the vga bench at every corner
+       (``vds_margin_min_v``, 0.076 V in the worst sample at ss_hot) and the gain rows hold.
+     - ``vds_margin_min_v`` of the vga bench; rows ``peak_gain`` and ``peak_gain_mismatch``

@@ -65,7 +65,9 @@ Trim residual over mismatch
    sample 4), though the trimmed imbalance stayed below 0.19 dB. The charge pump's two branches were four units
    of 4/2 um each. Units of 8/4 um brought the ff_cold spread to -1.18 to +0.68 LSB; 4/8 um units gave exactly the
    codes of the first design, and 16/4 um units moved every code about one step low (ff_cold nominal at 25 against
-   a balance of 26.5). The 8/4 um units are kept. The miss is listed with its figure.
+   a balance of 26.5). The 8/4 um units are kept. The miss is listed with its figure. The figures come from
+   ``signoff sim signoff/shuvm.toml iq --corner ff_cold`` and ``--corner tt``, six samples each, on the tree of
+   commit cc0731e with each charge pump in turn.
 
 VGA
 ---
@@ -125,3 +127,11 @@ Gain lost to the drawn summing node
    was retuned from 0.96 to 0.72 nH a half and its parallel loss resistance fell with it. Peak gain at ss_hot
    with the trim held at 16 fell from +0.16 dB on the schematic to -2.48 dB. The vga bench now runs the search
    first, as the macro does, and read -1.81 dB after trim, with a mismatch sample at -2.54 dB.
+
+Tail and supply paths over their current density
+   The drawn core first carried each leg's 2.5 mA (ff_cold) through 0.2 um Metal2 tail tracks, single Via2 cuts
+   and 0.7 um buses, up to six times the kit's limits of 2 mA/um for Metal2 to Metal5 and 0.4 mA a via cut. The
+   tails now run on Metal3 tracks widened along their length, every drop has 6 to 18 cuts, the vss rail under
+   the CS rows is stacked from Metal1 to Metal5, and the out lines and vdd bus are 1.5 um. The most used path is
+   at 82 % of its limit at ff_cold. The tails rose from 68 to 71 fF and the summing node from 63.6 to 65.5 fF.
+   The kit gives its limits at 105 C only, and those were used.

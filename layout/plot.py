@@ -8,7 +8,7 @@ import klayout.lay as lay
 gds = sys.argv[1] if len(sys.argv) > 1 else "build/gds/vga_core.gds"
 image = sys.argv[2] if len(sys.argv) > 2 else "doc/vga_core_layout.png"
 properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-shown = {"Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Via2", "PolyRes"}
+shown = {"Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Via2", "Metal4", "Via4", "Metal5", "PolyRes"}
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")

@@ -128,49 +128,53 @@ FIRST_UNIT = 1.53
 RIGHT_DUMMY = FIRST_UNIT + 62 * UNIT_PITCH + 0.51
 ROW_END = FIRST_UNIT + 62 * UNIT_PITCH + 0.25
 ROW_CENTRE = FIRST_UNIT + 31 * UNIT_PITCH
-TAIL_BUS = (-1.05, -0.35)
+TAIL_BUS = (-1.25, -0.35)
+TAIL_FEED = (-1.25, 0.25)
 OUT_PAD = (DRAIN_VIA - 0.25, DRAIN_VIA + 0.25)
-VDD_BUS = (OUT_PAD[1] + 0.95, OUT_PAD[1] + 2.15)
-OUT_LINE = (DRAIN_VIA - 0.6, DRAIN_VIA + 0.6)
+VDD_BUS = (3.1, 4.6)
+OUT_LINE = (DRAIN_VIA - 0.75, DRAIN_VIA + 0.75)
 HOLD_Y = 2.49
 FLANK_SPACE = 0.5
 FLANKS = [(OUT_LINE[0] - FLANK_SPACE - 0.3, OUT_LINE[0] - FLANK_SPACE),
           (OUT_LINE[1] + FLANK_SPACE, OUT_LINE[1] + FLANK_SPACE + 0.3)]
-FLANK_END = 43.1
+FLANK_END = 44.9
 GATE_BAR = (4.18, 4.48)
 HOLD_START = RIGHT_DUMMY + 2.12
 HOLD_END = HOLD_START + 0.58 * 31 + 0.9 * 5 - 0.6
 
 
 def line_y(index):
-    return 4.9 + 0.5 * index
+    return 5.0 + 0.5 * index
 
 
 # floorplan, x across the core and y away from the p/n axis
 GATE_X = {"i_p": 1.4, "i_n": 2.4, "q_p": 3.6, "q_n": 4.6}
 CS_START = 6.0
-TAIL_X = {"i_p": 33.6, "i_n": 34.9, "q_p": 37.5, "q_n": 38.8}
-VSS_X = 36.2
-VDD_X = 40.1
-Q_LINE_X = [41.5 + 0.6 * index for index in range(10)]
-ROW_X = 48.0
+RAIL = 0.4
+WIDE_RAIL = 1.3
+CS_ACTIV = WIDE_RAIL + 0.65
+CS_TRACKS = [CS_ACTIV + 0.35 + 1.6 * index for index in range(4)]
+DRAIN_TOP = CS_ACTIV + 1.885
+TRACK_WIDTH = (0.45, 0.8)
+DROP_X = 33.0
+CS_LINES = [CS_ACTIV + 6.7 + index for index in range(5)]
+SHIELD = 2
+TAIL_WIDTH = 1.6
+TAIL_X = {"i_p": 34.9, "i_n": 37.0, "q_p": 39.1, "q_n": 41.2}
+RAIL_END = TAIL_X["i_p"] - 0.3
+VDD_X = 43.3
+Q_LINE_X = [45.4 + 0.6 * index for index in range(10)]
+ROW_X = Q_LINE_X[0] + 6.5
 LOAD_X = ROW_X + HOLD_END + 0.8
 STRAP_X = LOAD_X + 0.4
-STRAP_WIDTH = 1.2
-I_LINE_X = [141.0 + 0.6 * index for index in range(10)]
-RING_X = (0.0, 148.3)
-RAIL = 0.4
+STRAP_WIDTH = 1.5
+I_LINE_X = [ROW_X + 93.0 + 0.6 * index for index in range(10)]
+RING_X = (0.0, I_LINE_X[-1] + 1.9)
 Q_ROW_Y = 10.24
 I_ROW_Y = Q_ROW_Y + 4.1
 RING_Y = I_ROW_Y + 10.16
-CS_ACTIV = 0.8
-CS_TRACKS = [1.0, 1.455, None, 2.23, 2.685]
-RAISED = (1, 4)
-TRACK_DROP = 32.8
-CS_LINES = [3.7, 4.7, 5.7, 6.7, 7.7]
-SHIELD = 2
-PIECES = {track: trimmed(pcell_piece, f"piece_{track}", [1, 3, 5], CS_TRACKS[track] - CS_ACTIV, 2.0)
-          for track in (0, 1, 3, 4)}
+PIECES = {track: trimmed(pcell_piece, f"piece_{track}", [1, 3, 5], min(y, DRAIN_TOP) - CS_ACTIV, 2.0)
+          for track, y in enumerate(CS_TRACKS)}
 
 
 def draw_row(frame, reach, lines, tail_left, flank_left, vdd_left, out_right):
@@ -224,17 +228,17 @@ def draw_row(frame, reach, lines, tail_left, flank_left, vdd_left, out_right):
     frame.box(METAL1, FIRST_UNIT, TAIL_BUS[0], ROW_END, TAIL_BUS[1])
     frame.box(METAL2, FIRST_UNIT, TAIL_BUS[0], ROW_END, TAIL_BUS[1])
     frame.cuts(VIA1, FIRST_UNIT, TAIL_BUS[0], ROW_END, TAIL_BUS[1])
-    frame.box(METAL2, tail_left, TAIL_BUS[0], 1.0, TAIL_BUS[1])
-    frame.box(METAL3, 0.3, TAIL_BUS[0], ROW_CENTRE + 1.2, TAIL_BUS[1])
-    frame.cuts(VIA2, 0.3, TAIL_BUS[0], 1.0, TAIL_BUS[1])
-    frame.cuts(VIA2, ROW_CENTRE - 1.2, TAIL_BUS[0], ROW_CENTRE + 1.2, TAIL_BUS[1])
+    frame.box(METAL2, tail_left, TAIL_FEED[0], 1.0, TAIL_FEED[1])
+    frame.box(METAL3, -2.0, TAIL_FEED[0], ROW_CENTRE + 1.5, TAIL_FEED[1])
+    frame.cuts(VIA2, -2.0, TAIL_FEED[0], 1.0, TAIL_FEED[1])
+    frame.cuts(VIA2, ROW_CENTRE - 1.5, TAIL_BUS[0], ROW_CENTRE + 1.5, TAIL_BUS[1])
 
     # supply bus for the dump units
     frame.box(METAL2, vdd_left, VDD_BUS[0], ROW_END, VDD_BUS[1])
 
-    # out line on metal5, 1.2 um wide for up to 2.2 ma, between two lines of the opposite leg's tail.
-    # they cancel the drain to source coupling inside the output units, which otherwise feeds the
-    # input through at code 0. their length sets the balance.
+    # out line on metal5, 1.5 um wide for the full tail current at ff_cold, between two lines of the
+    # opposite leg's tail. they cancel the drain to source coupling inside the output units, which
+    # otherwise feeds the input through at code 0. their length sets the balance.
     frame.box(METAL5, FIRST_UNIT, OUT_LINE[0], out_right, OUT_LINE[1])
     for low, high in FLANKS:
         frame.box(METAL5, flank_left, low, FLANK_END, high)
@@ -247,7 +251,7 @@ def draw_row(frame, reach, lines, tail_left, flank_left, vdd_left, out_right):
 def draw_half(side, sign):
     other = "n" if side == "p" else "p"
     half = Frame(db.Trans(0, sign < 0, 0, 0))
-    track = {f"i_{side}": 0, f"i_{other}": 1, f"q_{other}": 3, f"q_{side}": 4}
+    track = {f"i_{side}": 0, f"i_{other}": 1, f"q_{other}": 2, f"q_{side}": 3}
     line = {f"q_{side}": 0, f"q_{other}": 1, f"i_{other}": 3, f"i_{side}": 4}
 
     # common-source pieces, ABCD DCBA here and DCBA ABCD in the mirrored row
@@ -259,16 +263,20 @@ def draw_half(side, sign):
         for strip in range(1, 6):
             half.contact(x + 0.15 + 0.51 * strip, CS_ACTIV + 2.33)
         half.box(METAL1, x + 0.53, CS_ACTIV + 2.25, x + 2.83, CS_ACTIV + 2.41)
-        half.box(METAL1, x + 1.575, CS_ACTIV + 2.25, x + 1.785, CS_LINES[line[leg]] + 0.145)
-        half.via1(x + 1.68, CS_LINES[line[leg]])
+        half.box(METAL1, x + 1.065, CS_ACTIV + 2.25, x + 1.275, CS_LINES[line[leg]] + 0.145)
+        half.via1(x + 1.17, CS_LINES[line[leg]])
+
+        # drains rise on metal2 to the leg's track
+        y = CS_TRACKS[track[leg]]
         for strip in (1, 3, 5):
-            centre, y = x + 0.15 + 0.51 * strip, CS_TRACKS[track[leg]]
-            half.via1(centre, y)
-            if track[leg] in RAISED:
-                half.box(METAL2, centre - 0.12, y - 0.145, centre + 0.12, y + 0.465)
-                half.box(VIA2, centre - 0.095, y - 0.095, centre + 0.095, y + 0.095)
+            centre, drain = x + 0.15 + 0.51 * strip, min(y, DRAIN_TOP)
+            half.via1(centre, drain)
+            half.box(METAL2, centre - 0.13, drain - 0.145, centre + 0.13, max(y + 0.145, drain + 0.415))
+            half.box(VIA2, centre - 0.095, y - 0.095, centre + 0.095, y + 0.095)
+
+        # sources down to the rail
         for strip in (0, 2, 4, 6):
-            half.box(METAL1, x + 0.07 + 0.51 * strip, RAIL - 0.05, x + 0.23 + 0.51 * strip, CS_ACTIV)
+            half.box(METAL1, x + 0.07 + 0.51 * strip, WIDE_RAIL - 0.05, x + 0.23 + 0.51 * strip, CS_ACTIV)
 
     # end dummies on vss, which also hold the shield between the i and q lines
     for x in (CS_START, CS_START + 1.02 + 3.06 * 8):
@@ -278,19 +286,21 @@ def draw_half(side, sign):
         half.box(METAL1, x + 0.555, CS_ACTIV + 2.0, x + 0.765, CS_LINES[SHIELD] + 0.145)
         half.via1(x + 0.66, CS_LINES[SHIELD])
         for strip in (0.07, 0.58, 1.09):
-            half.box(METAL1, x + strip, RAIL - 0.05, x + strip + 0.16, CS_ACTIV)
+            half.box(METAL1, x + strip, WIDE_RAIL - 0.05, x + strip + 0.16, CS_ACTIV)
     half.box(METAL2, 1.0, CS_LINES[SHIELD] - 0.15, CS_START + 26.82, CS_LINES[SHIELD] + 0.15)
 
-    # tail tracks alternate between metal2 and metal3 over the array, so no two tails run side by side
-    # on one layer, and drop to metal2 before the first tail vertical
+    # tail tracks on metal3 from each leg's first piece. they stay narrow as far as the second piece,
+    # because they carry only one piece's current there, and past the array they drop to metal2 to
+    # pass under the tail verticals.
     for leg in legs:
-        low, high = CS_TRACKS[track[leg]] - 0.1, CS_TRACKS[track[leg]] + 0.1
-        if track[leg] in RAISED:
-            half.box(METAL3, CS_START + 1.0, low, TRACK_DROP + 0.5, high)
-            half.cuts(VIA2, TRACK_DROP, low, TRACK_DROP + 0.5, high)
-            half.box(METAL2, TRACK_DROP, low, TAIL_X[leg] + 0.8, high)
-        else:
-            half.box(METAL2, CS_START + 1.0, low, TAIL_X[leg] + 0.8, high)
+        y = CS_TRACKS[track[leg]]
+        first = CS_START + 1.02 + 3.06 * legs.index(leg) + 0.36
+        second = CS_START + 1.02 + 3.06 * (7 - legs.index(leg)) + 0.36
+        narrow, wide = (width / 2 for width in TRACK_WIDTH)
+        half.box(METAL3, first, y - narrow, second, y + narrow)
+        half.box(METAL3, second, y - wide, DROP_X + 1.6, y + wide)
+        half.cuts(VIA2, DROP_X, y - wide, DROP_X + 1.6, y + wide)
+        half.box(METAL2, DROP_X, y - wide, TAIL_X[leg] + TAIL_WIDTH, y + wide)
 
     # common-source gate lines
     for leg in legs:
@@ -323,33 +333,32 @@ def draw_half(side, sign):
         draw_row(half.moved(ROW_X, y, mirror), reach, lines, TAIL_X[leg] - ROW_X, TAIL_X[opposite] - ROW_X,
                  VDD_X - ROW_X, STRAP_X + STRAP_WIDTH - ROW_X)
 
-        # tail vertical: both common-source rows, the row's tail bus and the mirrored row's out flanks
+        # tail vertical: both common-source exits, the row's tail feed and the mirrored row's out flanks.
+        # the flank reach carries no current and stays narrow.
         x = TAIL_X[leg]
-        bus = span(*TAIL_BUS)
+        feed = span(*TAIL_FEED)
         flanks = [span(*flank) for flank in FLANKS]
-        own, mirrored = CS_TRACKS[track[leg]], CS_TRACKS[track[opposite]]
-        ends = [-value for flank in flanks for value in flank] + bus + [own]
-        half.box(METAL3, x, min(ends) - 0.1, x + 0.8, max(ends) + 0.1)
-        half.cuts(VIA2, x, own - 0.1, x + 0.8, own + 0.1)
-        half.cuts(VIA2, x, -mirrored - 0.1, x + 0.8, -mirrored + 0.1)
-        half.cuts(VIA2, x, bus[0], x + 0.8, bus[1])
+        wide = TRACK_WIDTH[1] / 2
+        own = (CS_TRACKS[track[leg]] - wide, CS_TRACKS[track[leg]] + wide)
+        mirrored = (CS_TRACKS[track[opposite]] - wide, CS_TRACKS[track[opposite]] + wide)
+        half.box(METAL3, x, own[0], x + TAIL_WIDTH, feed[1] + 0.1)
+        half.box(METAL3, x, -mirrored[1], x + TAIL_WIDTH, -mirrored[0])
+        half.box(METAL3, x, -mirrored[1], x + 0.8, own[0])
+        half.box(METAL3, x, -max(max(flank) for flank in flanks) - 0.1, x + 0.5, -mirrored[1])
+        half.cuts(VIA2, x, own[0], x + TAIL_WIDTH, own[1])
+        half.cuts(VIA2, x, -mirrored[1], x + TAIL_WIDTH, -mirrored[0])
+        half.cuts(VIA2, x, feed[0], x + TAIL_WIDTH, feed[1])
         for low, high in flanks:
-            half.stack(3, 5, x, -high, x + 0.8, -low)
+            half.stack(3, 5, x, -high, x + 0.5, -low)
 
         # supply and gate line verticals meet their mirror images on the axis
         low, high = span(*VDD_BUS)
-        half.cuts(VIA2, VDD_X, low, VDD_X + 0.8, high)
+        half.cuts(VIA2, VDD_X, low, VDD_X + TAIL_WIDTH, high)
         for index in range(10):
             x = (Q_LINE_X if vga == "q" else I_LINE_X)[index]
             centre = y + direction * line_y(index)
             half.box(METAL3, x, 0, x + 0.3, centre + 0.25)
             half.cuts(VIA2, x, centre - 0.14, x + 0.3, centre + 0.14)
-
-    half.box(METAL3, VDD_X, 0, VDD_X + 0.8, I_ROW_Y + VDD_BUS[1] + 0.1)
-    half.box(METAL3, VSS_X, 0, VSS_X + 0.8, RING_Y + 0.78)
-    half.box(METAL2, VSS_X, RING_Y, VSS_X + 0.8, RING_Y + 0.78)
-    half.cuts(VIA1, VSS_X, RING_Y, VSS_X + 0.8, RING_Y + 0.78)
-    half.cuts(VIA2, VSS_X, RING_Y, VSS_X + 0.8, RING_Y + 0.78)
 
     # out strap joining both rows and its end of the load
     terminal = LOAD_LENGTH / 2 + 0.13
@@ -365,13 +374,33 @@ core = Frame()
 # load across the summing node
 core.place(load, LOAD_X, -LOAD_LENGTH / 2)
 
+# supply vertical on metal3 and metal4, as near the axis it carries the dump current of two rows,
+# with a metal5 landing on the axis
+top = I_ROW_Y + VDD_BUS[1] + 0.1
+for layer in (METAL3, METAL4):
+    core.box(layer, VDD_X, -top, VDD_X + TAIL_WIDTH, top)
+core.cuts(VIA3, VDD_X, -top, VDD_X + TAIL_WIDTH, top)
+core.box(METAL5, VDD_X, -3.0, VDD_X + TAIL_WIDTH, 3.0)
+core.cuts(VIA4, VDD_X, -3.0, VDD_X + TAIL_WIDTH, 3.0)
+
 # vss rail on the axis over a substrate tie
 rail_end = ROW_X + RIGHT_DUMMY + 1.6
 core.place(device("ptap1", w=f"{rail_end - 2.2:.2f}u", l="0.78u"), 1.2, -0.39)
 core.box(METAL1, RING_X[0], -RAIL, rail_end, RAIL)
-core.box(METAL2, RING_X[0], -RAIL, rail_end, RAIL)
-core.cuts(VIA1, 1.2, -RAIL, rail_end - 0.2, RAIL)
-core.cuts(VIA2, VSS_X, -RAIL, VSS_X + 0.8, RAIL)
+core.box(METAL2, RING_X[0], -RAIL, CS_START, RAIL)
+core.cuts(VIA1, 1.2, -RAIL, CS_START - 0.8, RAIL)
+
+# under the common-source rows the rail carries the source current of all four legs, so it is
+# widened and stacked up to metal5, which is also the vss pin. metal3 stays narrower, away from
+# the lowest tail tracks.
+left = CS_START - 0.5
+for layer in (METAL1, METAL2, METAL4, METAL5):
+    core.box(layer, left, -WIDE_RAIL, RAIL_END, WIDE_RAIL)
+core.box(METAL3, left, -WIDE_RAIL + 0.3, RAIL_END, WIDE_RAIL - 0.3)
+for cut in (VIA1, VIA4):
+    core.cuts(cut, left, -WIDE_RAIL, RAIL_END, WIDE_RAIL)
+for cut in (VIA2, VIA3):
+    core.cuts(cut, left, -WIDE_RAIL + 0.3, RAIL_END, WIDE_RAIL - 0.3)
 
 # substrate tie ring
 width = RING_X[1] - RING_X[0]
@@ -383,8 +412,10 @@ for x in (RING_X[0], RING_X[1] - 0.78):
     core.box(METAL1, x, -RING_Y, x + 0.78, RING_Y)
 
 # ports
-core.label("vss", VSS_X + 0.4, 0)
-core.label("vdd", VDD_X + 0.4, 0)
+core.box(PIN5, left, -WIDE_RAIL, RAIL_END, WIDE_RAIL)
+core.label("vss", RAIL_END - 1.0, 0, PIN5)
+core.box(PIN5, VDD_X, -3.0, VDD_X + TAIL_WIDTH, 3.0)
+core.label("vdd", VDD_X + TAIL_WIDTH / 2, 0, PIN5)
 for index, (side, bit) in enumerate(LINES):
     core.label(f"g{side}_q{bit}", Q_LINE_X[index] + 0.15, 0)
     core.label(f"g{side}_i{bit}", I_LINE_X[index] + 0.15, 0)
