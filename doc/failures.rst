@@ -126,7 +126,10 @@ Gain lost to the drawn summing node
    The drawn core put 139 fF of wiring on each side of the summing node against the 20 fF estimate, so the tank
    was retuned from 0.96 to 0.72 nH a half and its parallel loss resistance fell with it. Peak gain at ss_hot
    with the trim held at 16 fell from +0.16 dB on the schematic to -2.48 dB. The vga bench now runs the search
-   first, as the macro does, and read -1.81 dB after trim, with a mismatch sample at -2.54 dB.
+   first, as the macro does, and read -1.81 dB after trim, with a mismatch sample at -2.54 dB. The out lines
+   now run on Metal5 with 65 fF a side, contacted at each unit's drain over a 0.63 um band of the finger rather
+   than along it, which halves the in-unit coupling to the tail. The load resistor is 2.1 kohm instead of 1.4,
+   and the tank is 0.83 nH a half. Peak gain at ss_hot is +0.46 dB after trim, -0.22 dB in the worst sample.
 
 Tail and supply paths over their current density
    The drawn core first carried each leg's 2.5 mA (ff_cold) through 0.2 um Metal2 tail tracks, single Via2 cuts
