@@ -3,21 +3,26 @@ Crossing corners
 
 The sign-off corners pair slow transistors with low supply and wcs passives, and fast transistors with high
 supply and bcs passives. The crossing run takes the combinations that the specification's ranges allow but those
-corners leave out, and runs the top, iq, vga and supply benches once at each of them, outside CI. Every figure
-below is from the schematic, because the VGA core is not drawn yet. No row is missed at any crossing.
+corners leave out, and runs the top, iq, vga and supply benches once at each of them, outside CI. The VGA core is
+simulated from its extracted layout with wiring capacitance, and every other block from its schematic. No row is
+missed at any crossing, and every bench ran at every crossing.
 
 Run
 ---
 
-The run was made on 2026-12-23 on the tree at commit cc0731e, from the project's root, after ``make setup rtl``:
+The run was made on 2026-12-23 on a clean clone of the tree at commit 9bc032c, from the project's root:
 
 .. code-block:: sh
 
-   signoff run -j 3 crossings/shuvm.toml
+   make crossings
 
-The configuration holds the specification's rows at their locked limits, the project's trim residual row, and the
-top, iq, vga and supply benches with the sign-off configuration's cells and simulator options. It runs the nominal
-circuit only. The run took 7.5 minutes of wall-clock time with three benches at a time.
+The target builds the environment, the object of the search and the layout of the VGA core, then runs
+``signoff run -j 3 crossings/crossings.toml``. The configuration holds the specification's rows at their locked
+limits, the project's trim residual row, and the top, iq, vga and supply benches with the sign-off configuration's
+cells and simulator options. The VGA core takes its layout with capacitance-only extraction. The run covers the
+nominal circuit only. It took 13.0 minutes of wall-clock time with three benches at a time, of which the rows took
+781 s, and ended in ``SIGNOFF PASS`` with 9 of 9 rows met. No locked files lay beside the clone, so the lock
+check did not apply.
 
 Corners
 -------
@@ -36,119 +41,149 @@ The logic supply (``vdd_dig``) equals the analog supply at each corner.
 Rows
 ----
 
-======================================  ===========  ============  ==========  ======  ======  ==========
-Row                                     Limit        ss_cold_high  ff_hot_low  ss_bcs  ff_wcs  Netlist
-======================================  ===========  ============  ==========  ======  ======  ==========
-function (states placed)                at least 32  32            32          32      32      schematic
-RMS phase error (deg)                   at most 7    2.97          2.73        2.12    3.41    schematic
-RMS gain error (dB)                     at most 0.8  0.401         0.479       0.423   0.471   schematic
-VGA phase variation (deg)               at most 6    1.71          2.53        1.53    2.29    schematic
-peak gain (dB)                          at least -2  3.39          0.79        -0.59   4.17    schematic
-gain range (dB)                         at least 20  29.09         28.74       28.79   29.01   schematic
-I/Q imbalance after trim (dB)           at most 0.5  0.073         0.071       0.015   0.063   schematic
-quadrature error, untrimmed (deg)       at most 4    0.49          0.56        1.08    0.21    schematic
-I/Q imbalance before trim (dB)          reported     1.90          1.25        1.27    1.91    schematic
-trim residual, project row (LSB)        at most 1    0.47          0.66        0.14    0.41    schematic
-supply current, calibration idle (mA)   recorded     9.73          9.50        8.33    10.89   schematic
-======================================  ===========  ============  ==========  ======  ======  ==========
+=====================================  ===========  ============  ==========  ======  ======  ====================
+Row                                    Limit        ss_cold_high  ff_hot_low  ss_bcs  ff_wcs  Netlist
+=====================================  ===========  ============  ==========  ======  ======  ====================
+function (states placed)               at least 32  32            32          32      32      extracted (VGA core)
+RMS phase error (deg)                  at most 7    0.56          0.79        1.03    0.42    extracted (VGA core)
+RMS gain error (dB)                    at most 0.8  0.421         0.518       0.447   0.503   extracted (VGA core)
+VGA phase variation (deg)              at most 6    0.30          2.62        1.46    1.20    extracted (VGA core)
+peak gain (dB)                         at least -2  3.37          1.38        -0.16   4.31    extracted (VGA core)
+gain range (dB)                        at least 20  29.08         28.84       28.85   29.06   extracted (VGA core)
+I/Q imbalance after trim (dB)          at most 0.5  0.076         0.074       0.083   0.078   extracted (VGA core)
+quadrature error, untrimmed (deg)      at most 4    0.11          0.06        0.53    0.16    extracted (VGA core)
+I/Q imbalance before trim (dB)         reported     1.89          1.25        1.26    1.89    extracted (VGA core)
+trim residual, project row (LSB)       at most 1    0.49          0.69        0.77    0.50    extracted (VGA core)
+supply current, calibration idle (mA)  recorded     10.22         9.98        8.79    11.41   extracted (VGA core)
+=====================================  ===========  ============  ==========  ======  ======  ====================
 
 The specification sets the supply current limit at typical alone, so the crossing run records the current and
-does not judge it.
+does not judge it. Every deck of the run holds the extracted VGA core, the supply bench included. The table
+that signoff writes marks each row as schematic, because the other blocks have no layout.
 
 Bench figures
 -------------
 
-All figures are as the benches print them, from the schematic.
+All figures are as the benches print them. The top, iq and vga benches each run the search first and measure at
+the code it finds. The iq bench simulates the reset code and the codes within three of the found one.
 
 Top bench
 ~~~~~~~~~
 
-===============================  ============  ==========  ======  ======  =========
+===============================  ============  ==========  ======  ======  ====================
 Figure                           ss_cold_high  ff_hot_low  ss_bcs  ff_wcs  Netlist
-===============================  ============  ==========  ======  ======  =========
-``trim_code``                    2             26          27      2       schematic
-``states_placed``                32            32          32      32      schematic
-``rms_phase_error_deg``          2.970         2.731       2.124   3.414   schematic
-``rms_gain_error_db``            0.401         0.479       0.423   0.471   schematic
-``mean_gain_db``                 3.141         0.649       -0.569  3.777   schematic
-``iq_gain_ratio_db``             0.098         0.113       0.023   0.097   schematic
-``midquadrant_phase_error_deg``  4.002         3.705       2.754   4.588   schematic
-``diagonal_gain_deficit_db``     1.350         1.564       1.352   1.575   schematic
-``states_placed_r15``            32            32          32      32      schematic
-``rms_phase_error_r15_deg``      1.493         1.185       1.140   1.635   schematic
-``rms_gain_error_r15_db``        0.327         0.369       0.355   0.354   schematic
-===============================  ============  ==========  ======  ======  =========
+===============================  ============  ==========  ======  ======  ====================
+``trim_code``                    2             26          26      2       extracted (VGA core)
+``states_placed``                32            32          32      32      extracted (VGA core)
+``rms_phase_error_deg``          0.555         0.789       1.028   0.425   extracted (VGA core)
+``rms_gain_error_db``            0.421         0.518       0.447   0.503   extracted (VGA core)
+``mean_gain_db``                 2.449         0.275       -1.087  3.211   extracted (VGA core)
+``iq_gain_ratio_db``             0.062         0.075       0.084   0.065   extracted (VGA core)
+``midquadrant_phase_error_deg``  0.633         0.081       -0.060  0.381   extracted (VGA core)
+``diagonal_gain_deficit_db``     1.419         1.702       1.445   1.684   extracted (VGA core)
+===============================  ============  ==========  ======  ======  ====================
 
 IQ bench
 ~~~~~~~~
 
-================================  ============  ==========  ======  ======  =========
+================================  ============  ==========  ======  ======  ====================
 Figure                            ss_cold_high  ff_hot_low  ss_bcs  ff_wcs  Netlist
-================================  ============  ==========  ======  ======  =========
-``trim_code``                     2             26          27      2       schematic
-``balance_code``                  2.470         26.658      26.862  2.405   schematic
-``trim_residual_lsb``             -0.470        -0.658      0.138   -0.405  schematic
-``trim_residual_abs_lsb``         0.470         0.658       0.138   0.405   schematic
-``imbalance_untrimmed_db``        1.899         1.251       1.266   1.911   schematic
-``imbalance_trimmed_db``          0.073         0.071       0.015   0.063   schematic
-``quadrature_error_deg``          0.485         0.564       1.079   0.209   schematic
-``quadrature_error_trimmed_deg``  0.355         1.152       1.928   0.519   schematic
-================================  ============  ==========  ======  ======  =========
+================================  ============  ==========  ======  ======  ====================
+``trim_code``                     2             26          26      2       extracted (VGA core)
+``balance_code``                  2.493         26.689      26.774  2.503   extracted (VGA core)
+``trim_residual_lsb``             -0.493        -0.689      -0.774  -0.503  extracted (VGA core)
+``trim_residual_abs_lsb``         0.493         0.689       0.774   0.503   extracted (VGA core)
+``imbalance_untrimmed_db``        1.894         1.254       1.257   1.895   extracted (VGA core)
+``imbalance_trimmed_db``          0.076         0.074       0.083   0.078   extracted (VGA core)
+``quadrature_error_deg``          0.111         0.064       0.533   0.158   extracted (VGA core)
+``quadrature_error_trimmed_deg``  0.735         0.660       1.301   0.893   extracted (VGA core)
+================================  ============  ==========  ======  ======  ====================
 
 VGA bench
 ~~~~~~~~~
 
-=======================  ============  ==========  ======  ======  =========
+=======================  ============  ==========  ======  ======  ====================
 Figure                   ss_cold_high  ff_hot_low  ss_bcs  ff_wcs  Netlist
-=======================  ============  ==========  ======  ======  =========
-``peak_gain_db``         3.393         0.795       -0.591  4.175   schematic
-``gain_range_db``        29.09         28.74       28.79   29.01   schematic
-``phase_variation_deg``  1.709         2.530       1.529   2.292   schematic
-``feedthrough_db``       -69.81        -67.77      -67.78  -69.56  schematic
-``code_gain_error_db``   0.733         1.084       1.036   0.814   schematic
-``vds_margin_min_v``     0.195         0.114       0.070   0.250   schematic
-=======================  ============  ==========  ======  ======  =========
+=======================  ============  ==========  ======  ======  ====================
+``trim_code``            2             26          26      2       extracted (VGA core)
+``peak_gain_db``         3.374         1.383       -0.155  4.310   extracted (VGA core)
+``gain_range_db``        29.08         28.84       28.85   29.06   extracted (VGA core)
+``phase_variation_deg``  0.297         2.621       1.460   1.201   extracted (VGA core)
+``feedthrough_db``       -71.04        -68.95      -68.71  -71.02  extracted (VGA core)
+``code_gain_error_db``   0.745         0.987       0.975   0.767   extracted (VGA core)
+``vds_margin_min_v``     0.198         0.115       0.073   0.252   extracted (VGA core)
+=======================  ============  ==========  ======  ======  ====================
 
 Supply bench
 ~~~~~~~~~~~~
 
-============================  ============  ==========  ======  ======  =========
-Figure                        ss_cold_high  ff_hot_low  ss_bcs  ff_wcs  Netlist
-============================  ============  ==========  ======  ======  =========
-``idd_ma``                    9.730         9.498       8.332   10.890  schematic
-``t_done`` (ns)               613.7         613.7       613.7   613.7   schematic
-============================  ============  ==========  ======  ======  =========
+===============  ============  ==========  ======  ======  ====================
+Figure           ss_cold_high  ff_hot_low  ss_bcs  ff_wcs  Netlist
+===============  ============  ==========  ======  ======  ====================
+``idd_ma``       10.216        9.979       8.786   11.406  extracted (VGA core)
+``t_done`` (ns)  613.7         613.7       613.7   613.7   extracted (VGA core)
+===============  ============  ==========  ======  ======  ====================
 
 Findings
 --------
 
 No row is missed, and the search finishes and places all 32 states at every crossing. The cases below are the
-smallest margins of the run.
+smallest margins of the run. The checks named with them were made on a copy of the same tree.
 
 Trim code set by the passives
-   The search ends at code 2 with wcs passives and at 26 or 27 with bcs passives, whatever the transistors,
-   supply and temperature. With wcs passives the filter balances at 2.41 to 2.47, about two codes from the end of
-   the bank.
+   The search ends at code 2 with wcs passives and at 26 with bcs passives, whatever the transistors, supply and
+   temperature. With wcs passives the filter balances at 2.49 to 2.50, about two codes from the end of the bank.
 
-Trim residual at ff_hot_low
-   The search keeps code 26 where the filter balances at 26.66, so it ends one code below the nearest. The
-   decision threshold of the calibration loop therefore lies below 27, at least 0.16 LSB under the balance code
-   plus half a step. The trimmed imbalance is still 0.071 dB.
+Trim residual at ss_bcs
+   The trim residual is 0.77 LSB against 1, the smallest margin of the run. The filter balances at 26.77 and the
+   search keeps 26, so the decision threshold of the calibration loop lies below 27, at least 0.27 LSB under the
+   balance code plus half a step. The same holds at ff_hot_low with 0.69 LSB (balance at 26.69). The charge pump
+   sets where the threshold lies. With its branch units set back from 8/4 um to 4/2 um, the search ends at 27 at
+   ss_bcs (residual 0.23 LSB), while the balance code stays at 26.77. The 8/4 um units were chosen for their
+   spread over mismatch (Design failures, Calibration). The trimmed imbalance is still 0.083 dB.
 
 Peak gain at ss_bcs
-   The vga bench holds the trim at code 16, while the filter balances near code 27 with bcs passives. The Q path
-   is then 1.30 dB below the I path (-0.59 against +0.71 dB at full scale), and the worse VGA sets the figure.
-   The I path is 0.56 dB above that of ss_hot (0.16 dB), so the bcs passives themselves cost no gain.
+   Both VGAs are within 0.02 dB of each other after trim (-0.13 dB for I, -0.16 dB for Q), so the figure is set
+   by gain common to both. At ss_hot, which has the same transistors, supply and temperature with wcs passives,
+   ``signoff sim signoff/shuvm.toml vga --corner ss_hot`` reads +0.37 dB, so the bcs passives cost 0.53 dB. Most
+   of that is the 2.1 kohm rppd load across the tank, whose sheet resistance is 18 % lower with bcs than with
+   wcs. With that one resistor lengthened by 286/234 in the ss_bcs deck, the full-scale gain reads +0.28 dB for I
+   and +0.26 dB for Q, which recovers 0.42 dB. The run has no mismatch samples. At ss_hot the worst of six
+   samples is 0.63 dB below nominal (-0.26 dB), which leaves about 1.2 dB to the limit if ss_bcs spreads alike.
 
 CS headroom at ss_bcs
-   The smallest Vds over saturation in the VGA core is 0.070 V at ss_bcs, against 0.122 V at ss_hot with the
-   same transistors, supply and temperature. It belongs to the CS devices. The steering bias sets the tail level
-   with an rppd resistor, which is lower with bcs passives, so its reference falls from 0.362 to 0.303 V and the
-   CS drain from 0.366 to 0.314 V while the CS Vdsat stays at 0.244 V.
+   The smallest Vds over saturation in the VGA core is 0.073 V at ss_bcs, against 0.125 V at ss_hot. It belongs
+   to the CS devices. The steering bias sets the tail level with an rppd resistor, which is lower with bcs
+   passives, so its reference falls from 0.362 to 0.303 V and the CS drain from 0.366 to 0.314 V while the CS
+   Vdsat stays at 0.242 V. No row is set on this margin.
+
+RMS gain error at ff_hot_low
+   The RMS gain error is 0.518 dB against 0.8. It comes from the mid-quadrant states, which fall 1.70 dB below the
+   axis states beyond what ideal vectors give. The deficit is 1.68 to 1.70 dB with ff transistors and 1.42 to
+   1.45 dB with ss transistors, whatever the supply, temperature and passives, which points to the load that each
+   output unit that is on puts on the summing node (44 units on for a diagonal state against 31 on the axes).
 
 Quadrature error after trim
-   The quadrature error after trim has no row. It grows with the bank code and reaches 1.93 degrees at ss_bcs
-   (code 27), against 0.36 and 0.52 degrees at code 2.
+   The quadrature error after trim has no row. It reaches 1.30 degrees at ss_bcs, against 0.66 degrees at
+   ff_hot_low with the same code (26), passives, supply and temperature, and 0.74 to 0.89 degrees at code 2. It
+   is largest with slow transistors and most bank units switched in, which points to the resistance of the bank
+   switches in series with the switched units. At code 27 (the charge pump check above) it is 1.39 degrees.
+
+Changes from the schematic run
+------------------------------
+
+The previous crossing run was made on the schematic at commit cc0731e, with a 1.4 kohm load and a 0.96 nH tank
+a half, a steering bias reference in each VGA, 4/2 um charge pump units, a vga bench that held the trim at code
+16, and a top bench that also placed the states at r = 15. It too met every row. The RMS phase error fell from
+2.12 to 3.41 degrees to 0.42 to 1.03 degrees, and the mid-quadrant error from 2.75 to 4.59 degrees to -0.06 to
+0.63 degrees, because the tank is now tuned to the extracted summing node. The mean gain on the top bench is 0.37
+to 0.69 dB lower, and the diagonal gain deficit rose from 1.35 to 1.58 dB to 1.42 to 1.70 dB, which lifts the RMS
+gain error from 0.40 to 0.48 dB to 0.42 to 0.52 dB. Peak gain rose at ss_bcs from -0.59 to -0.16 dB and at
+ff_hot_low from 0.79 to 1.38 dB, because the vga bench now measures at the found code, where I and Q are
+balanced. With the trim held at 16, Q sat 1.3 dB below I at both corners. The search at ss_bcs ends at 26 instead of 27, which takes its residual from 0.14 to 0.77 LSB. The
+untrimmed quadrature error is lower (0.06 to 0.53 degrees against 0.21 to 1.08). The supply current is 0.45 to
+0.52 mA higher, mostly because the shared CS reference draws 800 uA against 200 uA, less the steering bias
+reference that is no longer repeated. The run took 13.0 minutes against 7.5.
 
 Not covered
 -----------
@@ -157,9 +192,3 @@ The run has no mismatch samples, no compression bench and no planted faults, bec
 input compression at typical and the crossings are judged on the nominal circuit. The model agreement row is left
 out, because the Verilog-A model is not built yet. Rows that the specification sets at typical alone (the
 function at typical, input compression and supply current) are not judged.
-
-The run ends in ``SIGNOFF FAIL`` although every row is met. Because the file is named ``shuvm.toml``, signoff
-applies to it the pending list of the sign-off configuration, whose rows on the model, the logic bench and the
-flow have nothing to fail here and are reported as stale. Where the locked files are present, the lock check
-also fails, because a configuration file of that name must include the locked limits file, which would add the
-four sign-off corners.
