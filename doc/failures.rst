@@ -65,7 +65,9 @@ Trim residual over mismatch
    sample 4), though the trimmed imbalance stayed below 0.19 dB. The charge pump's two branches were four units
    of 4/2 um each. Units of 8/4 um brought the ff_cold spread to -1.18 to +0.68 LSB; 4/8 um units gave exactly the
    codes of the first design, and 16/4 um units moved every code about one step low (ff_cold nominal at 25 against
-   a balance of 26.5). The 8/4 um units are kept. The miss is listed with its figure. The figures come from
+   a balance of 26.5). The 8/4 um units are kept. In the CI run of commit e415ee3, whose changed device list
+   draws other values, 7 of 24 samples end more than 1 LSB from the balance code, the worst 1.68 LSB at ss_cold,
+   and the trimmed imbalance stays within 0.26 dB. The miss is listed with its figure. The figures come from
    ``signoff sim signoff/shuvm.toml iq --corner ff_cold`` and ``--corner tt``, six samples each, on the tree of
    commit cc0731e with each charge pump in turn.
 
@@ -129,7 +131,8 @@ Gain lost to the drawn summing node
    first, as the macro does, and read -1.81 dB after trim, with a mismatch sample at -2.54 dB. The out lines
    now run on Metal5 with 65 fF a side, contacted at each unit's drain over a 0.63 um band of the finger rather
    than along it, which halves the in-unit coupling to the tail. The load resistor is 2.1 kohm instead of 1.4,
-   and the tank is 0.83 nH a half. Peak gain at ss_hot is +0.46 dB after trim, -0.22 dB in the worst sample.
+   and the tank is 0.83 nH a half. Peak gain at ss_hot is +0.37 dB after trim and -0.26 dB in the worst sample
+   (CI run of commit e415ee3).
 
 Tail and supply paths over their current density
    The drawn core first carried each leg's 2.5 mA (ff_cold) through 0.2 um Metal2 tail tracks, single Via2 cuts

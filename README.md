@@ -19,7 +19,7 @@ rf_in --C--> ppf --I--> qsw_i --C--> vga_core (I half) <--- vga_bias_i
                                           --C--> rf_out --> mixer input
 
 clk_ref --> cal_search (SystemVerilog) --trim, phases--> cal_cp + cal_replica + cal_cmp --cmp--> cal_search
-ibias ----> bias --> references for vga_bias_i, vga_bias_q, cal_cp; switch common mode vcm
+ibias ----> bias --> CS gate and steering bias shared by both VGAs, cal_cp reference, switch common mode vcm
 ```
 
 The VGA is what sets the design apart. A common-source pair feeds, on each side, an output and a dump
@@ -29,32 +29,41 @@ move with the code.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), from `signoff run signoff/shuvm.toml` on
-2026-12-22, which also wrote `build/signoff/shuvm/spec/table.md`. The tt column is the nominal run; the corner column is the worst of
-tt, ss_cold, ss_hot and ff_cold; mismatch is the worst of six fixed seeds at each corner.
+All figures are from `signoff run signoff/shuvm.toml` inside `.ci/run` on a clean clone of commit e415ee3 on
+2026-12-23, which also wrote `build/signoff/shuvm/spec/table.md`. The VGA core is simulated from its drawn layout
+with extracted capacitance, and every other block from its schematic; signoff's own table calls such a run
+schematic, because not every block is drawn. The tt column is the nominal run, the corner column the worst of tt,
+ss_cold, ss_hot and ff_cold, and the mismatch column the worst of six fixed seeds at each corner the row names.
+Every figure after the search is after trim.
 
 | row | limit | tt | worst corner | worst mismatch sample | netlist |
 |---|---|---|---|---|---|
-| function (32 states placed after calibration) | at least 32 | 32 | 32 at every corner | | schematic |
-| RMS phase error, 32 states | at most 7 deg | 2.83 | 3.62 (ss_hot) | | schematic |
-| RMS gain error, 32 states | at most 0.8 dB | 0.45 | 0.45 (tt) | | schematic |
-| VGA phase variation over 20 dB | at most 6 deg | 1.99 | 2.47 (ss_hot) | | schematic |
-| peak gain, pins to mixer input | at least -2 dB | 2.83 | 0.16 (ss_hot) | | schematic |
-| gain range | at least 20 dB | 28.9 | 28.7 (ss_hot) | | schematic |
-| I/Q imbalance after trim | at most 0.5 dB | 0.006 | 0.062 (ss_cold) | 0.19 (ff_cold) | schematic |
-| I/Q imbalance before trim, reported | no limit | 0.40 | 1.90 | | schematic |
-| quadrature error, untrimmed | at most 4 deg | 0.50 | 1.19 (ss_hot) | 1.68 (ss_cold) | schematic |
-| input 1 dB compression at peak gain | at least -15 dBm | +5.6 | tt only | | schematic |
-| supply current, calibration idle | at most 24 mA | 9.43 | tt only | | schematic |
-| trim residual against the balance code (project row) | at most 1 LSB | 0.04 | 0.41 (ss_cold) | | schematic |
+| function (32 states placed after calibration) | at least 32 | 32 | 32 at every corner | | extracted core |
+| RMS phase error, 32 states | at most 7 deg | 0.50 | 0.98 (ss_cold) | 1.39 (ss_hot) | extracted core |
+| RMS gain error, 32 states | at most 0.8 dB | 0.48 | 0.49 (ss_hot) | 0.49 (ss_hot) | extracted core |
+| VGA phase variation over 20 dB | at most 6 deg | 1.51 | 2.43 (ss_hot) | | extracted core |
+| peak gain, pins to mixer input | at least -2 dB | 2.49 | 0.37 (ss_hot) | -0.26 (ss_hot) | extracted core |
+| gain range | at least 20 dB | 28.9 | 28.8 (ss_hot) | | extracted core |
+| I/Q imbalance after trim | at most 0.5 dB | 0.0005 | 0.064 (ss_cold) | 0.26 (ss_cold) | extracted core |
+| I/Q imbalance before trim, reported | no limit | 0.39 | 1.90 (ss_hot) | | extracted core |
+| quadrature error, untrimmed | at most 4 deg | 0.06 | 0.67 (ss_cold) | 1.56 (ss_hot) | extracted core |
+| input 1 dB compression at peak gain | at least -15 dBm | +6.2 | tt only | | extracted core |
+| supply current, calibration idle | at most 24 mA | 10.0 | tt only | | extracted core |
+| trim residual against the balance code (project row) | at most 1 LSB | 0.004 | 0.43 (ss_cold) | 1.68 (ss_cold), missed | extracted core |
 
-The rows on the Verilog-A model, the logic bench and the logic's flow are not measured yet, because those parts
-are not built. They stand in `signoff/pending`, so the run ends in `SIGNOFF OPEN`.
+The trim residual misses its own row in 7 of 24 samples, though the trimmed imbalance stays within 0.26 dB. It
+stands in `signoff/pending` with its three recorded attempts. The rows on the Verilog-A model, the logic bench and
+the logic's flow are not measured yet, because those parts are not built. The run therefore ends in
+`SIGNOFF OPEN`. `signoff run signoff/vga_core.toml` ends in `SIGNOFF PASS`: DRC, LVS, extraction, the phase
+variation row at four corners (2.61 degrees worst, ss_hot, on its own bench) and the planted layout fault. The
+smallest CS or CG drain margin over saturation is 0.114 V at ss_cold nominal and 0.074 V in the worst mismatch
+sample at ss_hot.
 
 The search found codes 13, 2, 2 and 26 at tt, ss_cold, ss_hot and ff_cold, where the filter's I and Q balance at
-codes 12.96, 2.41, 2.37 and 26.38, so it lands on the nearest code at every corner. The r = 15 steering law
-(6 dB of back-off) places all 32 states with 1.25 degrees RMS phase error and 0.35 dB RMS gain error at tt, so
-gain and phase stay independent to about 6 dB of back-off. Below that, 5-bit rounding dominates.
+codes 13.00, 2.43, 2.36 and 26.43. Over the mismatch samples of the top bench the output I/Q gain ratio (full-scale
+I state against full-scale Q state) lies within -0.20 and +0.21 dB. The mean phase error of the four mid-quadrant
+states is +0.29 degrees at tt and at most +1.28 degrees (ss_cold), and the diagonal states are 1.4 to 1.6 dB below
+the axis states because of the output conductance of the units that are on.
 
 ## Getting started
 
@@ -118,34 +127,52 @@ charge pump and the comparator.
 | `circuits/shuvm.sp` | top level, output coupling capacitors, wire loads between blocks |
 | `circuits/ppf.sp` | RC-CR polyphase filter with a 5-bit bank on each capacitor, input coupling, bias at vcm |
 | `circuits/qsw.sp` | transfer-gate crossbar for the path polarity, dummy loads, coupling into the VGA gates |
-| `circuits/vga_core.sp` | both VGAs and the summing node |
-| `circuits/vga_bias.sp` | steering bias, a driver pair for each code bit, CS gate bias |
-| `circuits/bias.sp` | mirrors of ibias and the switch common mode |
+| `circuits/vga_core.sp` | both VGAs and the summing node, the only drawn block (`layout/vga_core.py`) |
+| `circuits/vga_bias.sp` | a driver pair for each code bit between the steering bias and vss, gate-line capacitors |
+| `circuits/bias.sp` | mirrors of ibias, the CS gate and steering bias references of both VGAs, the switch common mode |
 | `circuits/ind_ct.sp` | centre-tapped inductor model, Q = 10 at 5.8 GHz (the PDK has no inductor model) |
 | `circuits/cal_cp.sp`, `cal_replica.sp`, `cal_cmp.sp` | charge pump, RC replica, StrongARM comparator with SR latch |
 | `rtl/cal_search.sv` | binary search, run inside ngspice through d_cosim and Icarus |
 
 ## Benches
 
-| bench | runs | CPU time at tt |
+| bench | runs | time of one run at tt |
 |---|---|---|
-| top (`benches/top.py`) | calibration transient through d_cosim, then AC at 5.8 GHz of the 32 states at the found code and at r = 15 | 4.3 min |
-| iq (`benches/iq.py`) | the same calibration, then I and Q at the VGA gates over all 32 trim codes | 2.2 min |
-| vga (`benches/vga.sp`) | AC at 5.8 GHz of each VGA over its 32 codes, operating-point headroom | 1.4 min |
-| p1db (`benches/p1db.sp`) | transient at peak gain with the input stepped from -30 to +8 dBm | 2.7 min |
-| supply (`benches/supply.sp`) | calibration transient, average vdd current once cal_done is high | 1.2 min |
+| top (`benches/top.py`) | calibration transient through d_cosim, then AC at 5.8 GHz of the 32 states at the found code | 2.6 min |
+| iq (`benches/iq.py`) | the same calibration, then I and Q at the VGA gates at the reset code and the codes around the found one | 1.7 min |
+| vga (`benches/vga.py`) | the same calibration, then AC at 5.8 GHz of each VGA over its 32 codes, then the operating-point headroom | 3.8 min |
+| p1db (`benches/p1db.sp`) | transient at peak gain with the input stepped from -30 to +8 dBm | 2.9 min |
+| supply (`benches/supply.sp`) | calibration transient, average vdd current once cal_done is high | 1.1 min |
+| vga_core (`benches/vga_core.sp`, in `signoff/vga_core.toml`) | the extracted core with its bias, tank and mixer load, AC over both VGAs' codes | 0.5 min |
 
-The times are wall-clock times of single runs in the signoff run above, each on its own core of an 8-core
-machine. That whole run took 15.0 minutes and 100 CPU-minutes: top at four corners, iq at four corners with six
-mismatch samples at each, vga at four corners, p1db and supply at tt, and the planted fault's rerun of the vga
-bench at every corner.
+The times are wall-clock times of single runs in the CI run above, with eight runs sharing eight cores. That
+whole `.ci/run` took 23.0 minutes. The spec check of `signoff/shuvm.toml` took 18.0 minutes: top at four corners
+and six mismatch samples at tt and ss_hot, iq at four corners with six samples at each, vga at four corners and six
+samples at ss_hot, p1db and supply at tt. The planted fault's rerun of the vga bench at every corner took 3.6
+minutes, and `signoff/vga_core.toml` one minute.
 
 The top and iq benches write a transient deck and an AC deck that hold the same kit devices in the same order, so a
 mismatch sample draws the same values in both. Both print the same operating-point probes, and the bench fails when
 they differ. The measurement code is the Python package `shuvm`, tested by `pytest`.
 
+## Layout
+
+The VGA core and its summing node are drawn by `layout/vga_core.py`, a klayout.db script that places the kit's
+PCells one at a time and draws every wire. `make gds` writes `build/gds/vga_core.gds`, and CI builds it before
+signoff. The four CS devices form one common-centroid group, the output and dump units of each leg are interleaved
+so that every binary group is centred on the array, dummies close the array ends, and out_p and out_n are a
+mirrored pair on Metal5. Each out line is flanked by the opposite leg's tail, which cancels the coupling from out
+to the tail inside the units. `signoff/vga_core.toml` signs the core off alone: DRC in the kit's KLayout deck,
+LVS, capacitance extraction, the VGA phase variation row from `benches/vga_core.sp` at the four corners, and a
+planted layout fault that LVS must catch. In `signoff/shuvm.toml` the core is simulated extracted in every bench.
+`doc/vga_core_layout.png` is drawn by `layout/plot.py`.
+
+![VGA core](doc/vga_core_layout.png)
+
+The crossings of the specification's ranges (`make crossings`, outside CI) are recorded in `doc/crossings.rst`.
+
 ## Open items
 
-Every row not yet met and every part not yet built stands in `signoff/pending` with its reason. The VGA core
-layout, the Verilog-A model, the logic bench and the logic's flow come next. Design failures met so far are in
+Every row not yet met and every part not yet built stands in `signoff/pending` with its reason. The Verilog-A
+model, the logic bench and the logic's flow come next. Design failures met so far are in
 `doc/failures.rst`, and the review of the plan is in `doc/design_review.rst`.
