@@ -139,8 +139,9 @@ Trim residual at ss_bcs
    search keeps 26, so the decision threshold of the calibration loop lies below 27, at least 0.27 LSB under the
    balance code plus half a step. The same holds at ff_hot_low with 0.69 LSB (balance at 26.69). The charge pump
    sets where the threshold lies. With its branch units set back from 8/4 um to 4/2 um, the search ends at 27 at
-   ss_bcs (residual 0.23 LSB), while the balance code stays at 26.77. The 8/4 um units were chosen for their
-   spread over mismatch (Design failures, Calibration). The trimmed imbalance is still 0.083 dB.
+   ss_bcs (residual 0.23 LSB), while the balance code stays at 26.77. The 4/2 um units are back in the design
+   since this run, because the 8/4 um ones started too slowly for the first trial (Design failures,
+   Calibration); the crossings were not run again after that change. The trimmed imbalance is still 0.083 dB.
 
 Peak gain at ss_bcs
    Both VGAs are within 0.02 dB of each other after trim (-0.13 dB for I, -0.16 dB for Q), so the figure is set

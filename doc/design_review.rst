@@ -196,10 +196,11 @@ ss_hot`` on the tree of commit cd7c7d3, each with its six mismatch samples.
      - moderate
      - The trim residual was held to 1 LSB only at the nominal corners. Over mismatch it reaches 1.68 LSB at
        ff_cold, though the trimmed imbalance stays below 0.19 dB.
-     - The charge pump's units were widened from 4/2 to 8/4 um, which took the worst ff_cold sample to 1.18 LSB.
-       Two more attempts (4/8 and 16/4 um) did no better. In the CI run of commit e415ee3, 7 of 24 samples miss,
-       the worst at 1.68 LSB (ss_cold), with the trimmed imbalance within 0.26 dB. The row is listed as missed
-       with its figure, and the comparator and replica matching stay open.
+     - Three charge pumps were tried (8/4, 4/8 and 16/4 um units against 4/2 um). The 8/4 um units took the
+       worst ff_cold sample to 1.18 LSB on the same draws, but in the CI run of commit e415ee3 7 of 24 samples
+       still missed (worst 1.68 LSB at ss_cold), and their larger gate area left the replica's resistor node
+       1.3 % short at the first strobe, so the 4/2 um units are back. The row is listed as missed with its
+       figure, and the comparator and replica matching stay open.
      - project row ``trim_residual`` with six samples at every corner
    * - V4
      - moderate
@@ -220,7 +221,7 @@ ss_hot`` on the tree of commit cd7c7d3, each with its six mismatch samples.
        half, where the rotation is +0.4 degrees at 5.8 GHz, which offsets half of the 0.9 degree quadrature
        error at the diagonal. At tt the mid-quadrant error went from +3.86 to +0.29 degrees and the RMS phase
        error from 2.83 to 0.50 degrees (CI run of commit e415ee3). The diagonal gain deficit stays near 1.6 dB,
-       because it comes from the output conductance and not from the tuning (open item vga_code_gain_error).
+       because it comes from the output conductance and not from the tuning (Design failures, Open limits).
      - row ``rms_phase_error``; the top bench prints ``midquadrant_phase_error_deg`` and
        ``diagonal_gain_deficit_db``
 

@@ -24,7 +24,7 @@ Loss in the input coupling
 Mirror error in the bias block
    The reference currents run 5.5 % high at tt and 14 % high at ff_cold. The diode sits at 0.38 to 0.42 V while
    the outputs sit at 0.6 to 0.8 V, and the short channels show DIBL. Channels of 2 to 3 um lost the headroom at
-   1.08 V (12 to 27 % low with the output at 0.9 V), so 1 um stays. Open, and listed.
+   1.08 V (12 to 27 % low with the output at 0.9 V), so 1 um stays. Still open (Open limits).
 
 Calibration
 -----------
@@ -62,14 +62,21 @@ A note inside a printed number
 
 Trim residual over mismatch
    With six mismatch samples at each corner the search ended up to 1.68 LSB from the balance code (ff_cold,
-   sample 4), though the trimmed imbalance stayed below 0.19 dB. The charge pump's two branches were four units
-   of 4/2 um each. Units of 8/4 um brought the ff_cold spread to -1.18 to +0.68 LSB; 4/8 um units gave exactly the
-   codes of the first design, and 16/4 um units moved every code about one step low (ff_cold nominal at 25 against
-   a balance of 26.5). The 8/4 um units are kept. In the CI run of commit e415ee3, whose changed device list
-   draws other values, 7 of 24 samples end more than 1 LSB from the balance code, the worst 1.68 LSB at ss_cold,
-   and the trimmed imbalance stays within 0.26 dB. The miss is listed with its figure. The figures come from
-   ``signoff sim signoff/shuvm.toml iq --corner ff_cold`` and ``--corner tt``, six samples each, on the tree of
-   commit cc0731e with each charge pump in turn.
+   sample 4), though the trimmed imbalance stayed below 0.19 dB. Three charge pumps were tried in place of the
+   four 4/2 um units a branch, with ``signoff sim signoff/shuvm.toml iq --corner ff_cold`` and ``--corner tt``,
+   six samples each, on the tree of commit cc0731e. Units of 8/4 um gave -1.18 to +0.68 LSB at ff_cold, 4/8 um
+   units gave exactly the codes of the first design, and 16/4 um units moved every code about one step low
+   (ff_cold nominal at 25 against a balance of 26.5). The 8/4 um units were kept at first, and in the CI run of
+   commit e415ee3, whose changed device list draws other values, 7 of 24 samples still ended more than 1 LSB
+   from the balance code (worst 1.68 LSB at ss_cold). None of the three changed the spread by more than the
+   sampling shows, so the miss is listed with its figure. What is left is the comparator offset and the
+   replica's mismatch against the filter.
+
+Slow start of a wider charge pump
+   With the 8/4 um units the mirror's gate node carries four times the gate area, and the replica's resistor
+   node reached only 0.310 V at the first strobe against 0.314 V at the later ones, 1.3 % of the RC or about
+   1.4 LSB for the first decision. With the 4/2 um units it is settled at 0.316 V by the first strobe. This was
+   found by plotting the calibration transient of the tt run of commit e415ee3, and the 4/2 um units are back.
 
 VGA
 ---
@@ -141,3 +148,30 @@ Tail and supply paths over their current density
    the CS rows is stacked from Metal1 to Metal5, and the out lines and vdd bus are 1.5 um. The most used path is
    at 82 % of its limit at ff_cold. The tails rose from 68 to 71 fF and the summing node from 63.6 to 65.5 fF.
    The kit gives its limits at 105 C only, and those were used.
+
+Open limits
+-----------
+
+These limits are known and no row fails on them.
+
+Mirror error in the bias block
+   The note of that name above.
+
+Front-end loss above its budget
+   The loss from the input pins to the VGA gates was 7.1 dB at tt on the schematic in the first landing's
+   block runs, against the 5 dB of the gain budget (filter 4, switch and coupling 1), from about 150 fF of CS gate, switch and off-bank load on the filter. Peak gain still
+   meets its row at ss_hot on the extracted core.
+
+Gain of each code against code/31
+   Each code's gain departs from code/31 by up to 0.88 dB at tt and 1.05 dB at ss_hot (vga bench, CI run of
+   commit e415ee3, extracted core), because each output unit that is on loads the summing node with about 50 uS. It gives the 1.4 to 1.6 dB deficit of the diagonal states and most of the RMS
+   gain error.
+
+Comparator offset
+   The comparator's 3-sigma offset is about 0.9 % of the compared 0.32 V from eight seeds, near one LSB. A
+   16/2 um input pair would give about 0.65 % but adds 34 fF to the replica, whose scale would then be reset.
+   It is part of the trim residual's spread.
+
+Calibration current
+   The charge pump and comparator draw 75 uA while calibrating at tt, against the 40 uA of the plan, so that the
+   comparator's input capacitance stays near 3 % of the replica.
