@@ -174,5 +174,5 @@ The crossings of the specification's ranges (`make crossings`, outside CI) are r
 ## Open items
 
 Every row not yet met and every part not yet built stands in `signoff/pending` with its reason. The Verilog-A
-model, the logic bench and the logic's flow come next. Design failures met so far are in
-`doc/failures.rst`, and the review of the plan is in `doc/design_review.rst`.
+model, the logic bench and the logic's flow come next. Design failures met so far are in `doc/failures.rst`, which
+ends with the known limits on which no row fails, and the reviews of the plan are in `doc/design_review.rst`.
