@@ -1,7 +1,7 @@
 .subckt vga_leg out gate go4 go3 go2 go1 go0 gd4 gd3 gd2 gd1 gd0 vdd vss
 
 * common-source device
-xcs tail gate vss vss sg13_lv_nmos w=48u l=0.13u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u ; 2 ma with vdsat near 0.22 v, so the tail can sit at 0.33 v
+xcs tail gate vss vss sg13_lv_nmos w=48u l=0.13u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u ; 2.2 ma at a vdsat near 0.24 v, kept saturated by a tail of 0.35 v or more at every corner
 
 * output groups
 xo4_0 out go4 tail vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 8 ua/um keeps vgs low enough for the steering bias to fit at 1.08 v
@@ -92,5 +92,5 @@ xq_p out_p gq_p go_q4 go_q3 go_q2 go_q1 go_q0 gd_q4 gd_q3 gd_q2 gd_q1 gd_q0 vdd 
 xq_n out_n gq_n go_q4 go_q3 go_q2 go_q1 go_q0 gd_q4 gd_q3 gd_q2 gd_q1 gd_q0 vdd vss vga_leg
 
 * summing node
-xrload out_p out_n vss rppd w=2u l=16u ; 2.1 kohm across the tank sets the gain and a loaded q near 6
+xrload out_p out_n vss rppd w=2u l=16u ; 2.1 kohm beside the tank's 1 kohm of loss, up from 1.4 kohm for 0.8 db of peak gain at ss_hot
 .ends vga_core

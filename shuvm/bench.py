@@ -201,8 +201,7 @@ def ac_deck(run, points):
     lines = frame(run, "shuvm ac sweep with the logic's outputs on pin sources")
     lines += state_pins(steering.setting(0), run.vdd_dig)
     # the logic's outputs start low in the transient, so the probes are compared with them low
-    for name in LOGIC_OUTPUTS:
-        lines += pin(name, 0)
+    lines += logic_pins(0, run.vdd_dig)
     # only what is read is saved, and each plot is dropped once printed: a plot of every node per point ran a
     # 64-point sweep past 3 GB
     nodes = ["rf_out_p", "rf_out_n", "rf_in_p", "rf_in_n", "xdut.gi_p", "xdut.gi_n", "xdut.gq_p", "xdut.gq_n", *PROBES]
