@@ -157,7 +157,7 @@ Review of the first landing
 
 The first landing was reviewed on its schematic runs, mismatch samples and bench logs. The cases below were
 each shown with a run and then fixed or listed. Figures after a fix come from the signoff run inside ``.ci/run``
-on a clean clone of commit e415ee3 where the row says so, from the iq runs named in the failure note "Trim
+on a clean clone of commit 44c058e where the row says so, from the iq runs named in the failure note "Trim
 residual over mismatch", and otherwise from ``signoff sim signoff/shuvm.toml top --corner tt`` and ``vga --corner
 ss_hot`` on the tree of commit cd7c7d3, each with its six mismatch samples.
 
@@ -180,9 +180,9 @@ ss_hot`` on the tree of commit cd7c7d3, each with its six mismatch samples.
        VGAs, and the four CS devices are one common-centroid group in the drawn core. With that alone the I/Q
        gain ratio still spread from -0.54 to +0.18 dB at tt and followed the difference of the two steering bias
        references (8 mV of PMOS gate gave 0.5 dB), so one steering bias reference now serves both VGAs too.
-       In the CI run of commit e415ee3 the ratio lies within -0.20 and +0.21 dB over the twelve samples at tt
-       and ss_hot, and the RMS phase error within 0.47 and 0.72 degrees at tt (0.50 nominal) and within 0.72
-       and 1.39 degrees at ss_hot, extracted core.
+       In the CI run of commit 44c058e the ratio lies within -0.28 and +0.15 dB over the twelve samples at tt
+       and ss_hot, and the RMS phase error within 0.50 and 0.71 degrees at tt (0.50 nominal) and within 0.72
+       and 1.35 degrees at ss_hot, extracted core.
      - project rows ``rms_phase_error_mismatch`` and ``rms_gain_error_mismatch`` (tt and ss_hot) and
        ``peak_gain_mismatch`` (ss_hot), six samples each; the top bench prints ``iq_gain_ratio_db``
    * - V2
@@ -199,8 +199,9 @@ ss_hot`` on the tree of commit cd7c7d3, each with its six mismatch samples.
      - Three charge pumps were tried (8/4, 4/8 and 16/4 um units against 4/2 um). The 8/4 um units took the
        worst ff_cold sample to 1.18 LSB on the same draws, but in the CI run of commit e415ee3 7 of 24 samples
        still missed (worst 1.68 LSB at ss_cold), and their larger gate area left the replica's resistor node
-       1.3 % short at the first strobe, so the 4/2 um units are back. The row is listed as missed with its
-       figure, and the comparator and replica matching stay open.
+       1.3 % short at the first strobe, so the 4/2 um units are back. In the CI run of commit 44c058e 3 of 24
+       samples miss, the worst at 1.30 LSB (ff_cold), with the trimmed imbalance within 0.17 dB. The row is
+       listed as missed with its figure, and the comparator and replica matching stay open.
      - project row ``trim_residual`` with six samples at every corner
    * - V4
      - moderate
@@ -208,7 +209,7 @@ ss_hot`` on the tree of commit cd7c7d3, each with its six mismatch samples.
        drawn core put 139 fF on each side of the summing node, and peak gain at ss_hot fell to -2.48 dB.
      - The out lines moved to Metal5 with 64 fF a side, the load resistor rose from 1.4 to 2.1 kohm, and the vga
        bench runs the search first, as the macro does, so its figure is after trim. Peak gain at ss_hot is
-       +0.37 dB extracted, and -0.26 dB in the worst of six samples (CI run of commit e415ee3).
+       +0.37 dB extracted, and -0.30 dB in the worst of six samples (CI run of commit 44c058e).
      - rows ``peak_gain`` and ``peak_gain_mismatch``, extracted core
    * - V5
      - moderate
@@ -220,7 +221,7 @@ ss_hot`` on the tree of commit cd7c7d3, each with its six mismatch samples.
        axes crossed zero at 5.62 GHz on the schematic. The tank was retuned on the extracted node to 0.83 nH a
        half, where the rotation is +0.4 degrees at 5.8 GHz, which offsets half of the 0.9 degree quadrature
        error at the diagonal. At tt the mid-quadrant error went from +3.86 to +0.29 degrees and the RMS phase
-       error from 2.83 to 0.50 degrees (CI run of commit e415ee3). The diagonal gain deficit stays near 1.6 dB,
+       error from 2.83 to 0.50 degrees (CI run of commit 44c058e). The diagonal gain deficit stays near 1.6 dB,
        because it comes from the output conductance and not from the tuning (Design failures, Open limits).
      - row ``rms_phase_error``; the top bench prints ``midquadrant_phase_error_deg`` and
        ``diagonal_gain_deficit_db``
@@ -276,5 +277,5 @@ small decks of the kit's models. Each case was then set against the runs of the 
      - The 256/1 um copy of the steering bias reference sits near the edge of saturation at ss (0.118 V against a
        Vdsat of 0.110 V at ss_cold), so its current falls 5 to 8 % below the diode's and vst follows vdd there.
      - Not changed. The CS drain margin that vst sets is printed by the vga bench at every corner
-       (``vds_margin_min_v``, 0.074 V in the worst sample at ss_hot in the CI run) and the gain rows hold.
+       (``vds_margin_min_v``, 0.074 V in the worst sample at ss_hot in the CI run of commit 44c058e) and the gain rows hold.
      - ``vds_margin_min_v`` of the vga bench; rows ``peak_gain`` and ``peak_gain_mismatch``

@@ -68,9 +68,10 @@ Trim residual over mismatch
    units gave exactly the codes of the first design, and 16/4 um units moved every code about one step low
    (ff_cold nominal at 25 against a balance of 26.5). The 8/4 um units were kept at first, and in the CI run of
    commit e415ee3, whose changed device list draws other values, 7 of 24 samples still ended more than 1 LSB
-   from the balance code (worst 1.68 LSB at ss_cold). None of the three changed the spread by more than the
-   sampling shows, so the miss is listed with its figure. What is left is the comparator offset and the
-   replica's mismatch against the filter.
+   from the balance code (worst 1.68 LSB at ss_cold). With the 4/2 um units back, the CI run of commit 44c058e
+   has 3 of 24 samples above 1 LSB, the worst 1.30 LSB at ff_cold, and the trimmed imbalance within 0.17 dB.
+   None of the three changed the spread by more than the sampling shows, so the miss is listed with its figure.
+   What is left is the comparator offset and the replica's mismatch against the filter.
 
 Slow start of a wider charge pump
    With the 8/4 um units the mirror's gate node carries four times the gate area, and the replica's resistor
@@ -138,8 +139,8 @@ Gain lost to the drawn summing node
    first, as the macro does, and read -1.81 dB after trim, with a mismatch sample at -2.54 dB. The out lines
    now run on Metal5 with 65 fF a side, contacted at each unit's drain over a 0.63 um band of the finger rather
    than along it, which halves the in-unit coupling to the tail. The load resistor is 2.1 kohm instead of 1.4,
-   and the tank is 0.83 nH a half. Peak gain at ss_hot is +0.37 dB after trim and -0.26 dB in the worst sample
-   (CI run of commit e415ee3).
+   and the tank is 0.83 nH a half. Peak gain at ss_hot is +0.37 dB after trim and -0.30 dB in the worst sample
+   (CI run of commit 44c058e).
 
 Tail and supply paths over their current density
    The drawn core first carried each leg's 2.5 mA (ff_cold) through 0.2 um Metal2 tail tracks, single Via2 cuts
@@ -164,7 +165,7 @@ Front-end loss above its budget
 
 Gain of each code against code/31
    Each code's gain departs from code/31 by up to 0.88 dB at tt and 1.05 dB at ss_hot (vga bench, CI run of
-   commit e415ee3, extracted core), because each output unit that is on loads the summing node with about 50 uS. It gives the 1.4 to 1.6 dB deficit of the diagonal states and most of the RMS
+   commit 44c058e, extracted core), because each output unit that is on loads the summing node with about 50 uS. It gives the 1.4 to 1.6 dB deficit of the diagonal states and most of the RMS
    gain error.
 
 Comparator offset

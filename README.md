@@ -29,7 +29,7 @@ move with the code.
 
 ## Results
 
-All figures are from `signoff run signoff/shuvm.toml` inside `.ci/run` on a clean clone of commit e415ee3 on
+All figures are from `signoff run signoff/shuvm.toml` inside `.ci/run` on a clean clone of commit 44c058e on
 2026-12-23, which also wrote `build/signoff/shuvm/spec/table.md`. The VGA core is simulated from its drawn layout
 with extracted capacitance, and every other block from its schematic; signoff's own table calls such a run
 schematic, because not every block is drawn. The tt column is the nominal run, the corner column the worst of tt,
@@ -39,19 +39,19 @@ Every figure after the search is after trim.
 | row | limit | tt | worst corner | worst mismatch sample | netlist |
 |---|---|---|---|---|---|
 | function (32 states placed after calibration) | at least 32 | 32 | 32 at every corner | | extracted core |
-| RMS phase error, 32 states | at most 7 deg | 0.50 | 0.98 (ss_cold) | 1.39 (ss_hot) | extracted core |
+| RMS phase error, 32 states | at most 7 deg | 0.50 | 0.98 (ss_cold) | 1.35 (ss_hot) | extracted core |
 | RMS gain error, 32 states | at most 0.8 dB | 0.48 | 0.49 (ss_hot) | 0.49 (ss_hot) | extracted core |
 | VGA phase variation over 20 dB | at most 6 deg | 1.51 | 2.43 (ss_hot) | | extracted core |
-| peak gain, pins to mixer input | at least -2 dB | 2.49 | 0.37 (ss_hot) | -0.26 (ss_hot) | extracted core |
+| peak gain, pins to mixer input | at least -2 dB | 2.49 | 0.37 (ss_hot) | -0.30 (ss_hot) | extracted core |
 | gain range | at least 20 dB | 28.9 | 28.8 (ss_hot) | | extracted core |
-| I/Q imbalance after trim | at most 0.5 dB | 0.0005 | 0.064 (ss_cold) | 0.26 (ss_cold) | extracted core |
+| I/Q imbalance after trim | at most 0.5 dB | 0.0005 | 0.064 (ss_cold) | 0.17 (ss_hot) | extracted core |
 | I/Q imbalance before trim, reported | no limit | 0.39 | 1.90 (ss_hot) | | extracted core |
 | quadrature error, untrimmed | at most 4 deg | 0.06 | 0.67 (ss_cold) | 1.56 (ss_hot) | extracted core |
 | input 1 dB compression at peak gain | at least -15 dBm | +6.2 | tt only | | extracted core |
 | supply current, calibration idle | at most 24 mA | 10.0 | tt only | | extracted core |
-| trim residual against the balance code (project row) | at most 1 LSB | 0.004 | 0.43 (ss_cold) | 1.68 (ss_cold), missed | extracted core |
+| trim residual against the balance code (project row) | at most 1 LSB | 0.004 | 0.43 (ss_cold) | 1.30 (ff_cold), missed | extracted core |
 
-The trim residual misses its own row in 7 of 24 samples, though the trimmed imbalance stays within 0.26 dB. It
+The trim residual misses its own row in 3 of 24 samples, though the trimmed imbalance stays within 0.17 dB. It
 stands in `signoff/pending` with its three recorded attempts. The rows on the Verilog-A model, the logic bench and
 the logic's flow are not measured yet, because those parts are not built. The run therefore ends in
 `SIGNOFF OPEN`. `signoff run signoff/vga_core.toml` ends in `SIGNOFF PASS`: DRC, LVS, extraction, the phase
@@ -61,7 +61,7 @@ sample at ss_hot.
 
 The search found codes 13, 2, 2 and 26 at tt, ss_cold, ss_hot and ff_cold, where the filter's I and Q balance at
 codes 13.00, 2.43, 2.36 and 26.43. Over the mismatch samples of the top bench the output I/Q gain ratio (full-scale
-I state against full-scale Q state) lies within -0.20 and +0.21 dB. The mean phase error of the four mid-quadrant
+I state against full-scale Q state) lies within -0.28 and +0.15 dB. The mean phase error of the four mid-quadrant
 states is +0.29 degrees at tt and at most +1.28 degrees (ss_cold), and the diagonal states are 1.4 to 1.6 dB below
 the axis states because of the output conductance of the units that are on.
 
@@ -116,8 +116,10 @@ the filter's nearest code. A trial takes four clock periods.
 | 3 | cal_strobe falls and cal_reset rises at the falling edge |
 
 The rising edge that ends phase 3 keeps the trial bit if the ramp ended above the resistor voltage, and sets the
-next one. rst_n must stay low for at least 100 ns after power-up, because the replica's resistor node settles
-with a time constant of about 20 ns. Five bits take 20 periods (0.5 us at 40 MHz). Then cal_done rises and cal_en falls, which turns off the
+next one. rst_n must stay low for at least 100 ns after power-up, because the replica's resistor node must
+settle before the first strobe. In the tt calibration deck of commit e415ee3, rerun with the 4/2 um charge pump
+units of this design and its waveform written out, that node is at 0.301 V at 100 ns and at its final 0.316 V by
+the first strobe at 176 ns. Five bits take 20 periods (0.5 us at 40 MHz). Then cal_done rises and cal_en falls, which turns off the
 charge pump and the comparator.
 
 ## Blocks
@@ -139,16 +141,16 @@ charge pump and the comparator.
 | bench | runs | time of one run at tt |
 |---|---|---|
 | top (`benches/top.py`) | calibration transient through d_cosim, then AC at 5.8 GHz of the 32 states at the found code | 2.6 min |
-| iq (`benches/iq.py`) | the same calibration, then I and Q at the VGA gates at the reset code and the codes around the found one | 1.7 min |
-| vga (`benches/vga.py`) | the same calibration, then AC at 5.8 GHz of each VGA over its 32 codes, then the operating-point headroom | 3.8 min |
-| p1db (`benches/p1db.sp`) | transient at peak gain with the input stepped from -30 to +8 dBm | 2.9 min |
-| supply (`benches/supply.sp`) | calibration transient, average vdd current once cal_done is high | 1.1 min |
-| vga_core (`benches/vga_core.sp`, in `signoff/vga_core.toml`) | the extracted core with its bias, tank and mixer load, AC over both VGAs' codes | 0.5 min |
+| iq (`benches/iq.py`) | the same calibration, then I and Q at the VGA gates at the reset code and the codes around the found one | 1.8 min |
+| vga (`benches/vga.py`) | the same calibration, then AC at 5.8 GHz of each VGA over its 32 codes, then the operating-point headroom | 4.0 min |
+| p1db (`benches/p1db.sp`) | transient at peak gain with the input stepped from -30 to +8 dBm | 3.0 min |
+| supply (`benches/supply.sp`) | calibration transient, average vdd current once cal_done is high | 1.2 min |
+| vga_core (`benches/vga_core.sp`, in `signoff/vga_core.toml`) | the extracted core with its bias, tank and mixer load, AC over both VGAs' codes | 0.9 min |
 
 The times are wall-clock times of single runs in the CI run above, with eight runs sharing eight cores. That
-whole `.ci/run` took 23.0 minutes. The spec check of `signoff/shuvm.toml` took 18.0 minutes: top at four corners
+whole `.ci/run` took 23.6 minutes. The spec check of `signoff/shuvm.toml` took 17.7 minutes: top at four corners
 and six mismatch samples at tt and ss_hot, iq at four corners with six samples at each, vga at four corners and six
-samples at ss_hot, p1db and supply at tt. The planted fault's rerun of the vga bench at every corner took 3.6
+samples at ss_hot, p1db and supply at tt. The planted fault's rerun of the vga bench at every corner took 4.4
 minutes, and `signoff/vga_core.toml` one minute.
 
 The top and iq benches write a transient deck and an AC deck that hold the same kit devices in the same order, so a
