@@ -5,6 +5,7 @@ shuvm p1db bench: fundamental at 5.8 GHz at peak gain, input stepped in power
 .lib cornerCAP.lib cap_typ
 .include lib/circuits.sp
 .include lib/macro.sp
+.include lib/cal_hold.sp
 .param vdd=1.2 vdd_dig=1.2
 
 * 100 ohm differential source, each side carrying half the emf
@@ -29,7 +30,7 @@ brf_n src_n 0 v=-sin(2*pi*5.8g*time)*pwl(time,
 rrf_p src_p rf_in_p 50
 rrf_n src_n rf_in_n 50
 
-* pins, state 0 at full scale, trim held at 16
+* pins, state 0 at full scale
 ven drv_en 0 dc {vdd_dig}
 ren drv_en en 1k
 vsign_i drv_sign_i 0 dc 0
@@ -56,24 +57,12 @@ vcode_q1 drv_code_q1 0 dc 0
 rcode_q1 drv_code_q1 code_q1 1k
 vcode_q0 drv_code_q0 0 dc 0
 rcode_q0 drv_code_q0 code_q0 1k
-vtrim4 drv_trim4 0 dc {vdd_dig}
-rtrim4 drv_trim4 trim4 1k
-vtrim3 drv_trim3 0 dc 0
-rtrim3 drv_trim3 trim3 1k
-vtrim2 drv_trim2 0 dc 0
-rtrim2 drv_trim2 trim2 1k
-vtrim1 drv_trim1 0 dc 0
-rtrim1 drv_trim1 trim1 1k
-vtrim0 drv_trim0 0 dc 0
-rtrim0 drv_trim0 trim0 1k
-vcal_en drv_cal_en 0 dc 0
-rcal_en drv_cal_en cal_en 1k
-vcal_reset drv_cal_reset 0 dc 0
-rcal_reset drv_cal_reset cal_reset 1k
-vcal_charge drv_cal_charge 0 dc 0
-rcal_charge drv_cal_charge cal_charge 1k
-vcal_strobe drv_cal_strobe 0 dc 0
-rcal_strobe drv_cal_strobe cal_strobe 1k
+
+* the logic held at the reset code 16, its clock stopped and its reset released
+vclk_ref drv_clk_ref 0 dc 0
+rclk_ref drv_clk_ref clk_ref 1k
+vrst_n drv_rst_n 0 dc {vdd_dig}
+rrst_n drv_rst_n rst_n 1k
 
 * the bias stack and its mirror start far from zero, so newton needs a hint to avoid gmin stepping on every point
 .nodeset v(xdut.vst)=0.9 v(xdut.xbias.pref)=0.7 v(xdut.xbias.tailref)=0.35 v(xdut.vg_cs)=0.7

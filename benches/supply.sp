@@ -8,9 +8,6 @@ shuvm supply bench: average vdd current once the calibration has finished
 .include lib/cal_search.sp
 .param vdd=1.2 vdd_dig=1.2
 
-xlogic clk_ref rst_n cal_cmp trim4 trim3 trim2 trim1 trim0 cal_done cal_en cal_reset cal_charge cal_strobe 0
-+ cal_search_cosim
-
 * logic level for the measures
 vdig vdig 0 dc {vdd_dig}
 

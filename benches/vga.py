@@ -24,11 +24,12 @@ def headroom_deck(run, code):
     """Operating point with the I VGA at full scale. The drawn core is extracted flat, so its devices lose their
     names: the tails are read by their extracted net names, against the saturation voltage of the reference
     devices outside the core, which run at the same current density."""
-    lines = bench.frame(run, "shuvm vga headroom at full scale")
+    lines = bench.frame(run, "shuvm vga headroom at full scale", bench.HOLD)
     lines += bench.state_pins(FULL_SCALE, run.vdd_dig)
-    lines += bench.logic_pins(code, run.vdd_dig)
+    lines += bench.held_inputs(run.vdd_dig)
     lines += [
         ".control",
+        *bench.hold_code(code, run.vdd_dig),
         "op",
         "let vdsat_cs = @n.xdut.xbias.xcsref.nsg13_lv_nmos[vdss]",
         "let vdsat_cg = @n.xdut.xbias.xcgref.nsg13_lv_nmos[vdss]",

@@ -69,8 +69,9 @@ First review
      - moderate
      - The calibration transient and the AC sweep are two decks. A device added or moved in one shifts every later
        mismatch draw, so the code found on one chip is judged on another.
-     - The AC deck holds the transient deck's kit devices in the same order and changes only the XSPICE parts
-       and pin sources. Both print the same operating-point node voltages, and the bench fails when they differ.
+     - The AC deck holds the transient deck's kit devices in the same order. Only the logic inside the macro
+       differs, its XSPICE parts replaced by sources. Both print the same operating-point node voltages, and the
+       bench fails when they differ.
      - ``shuvm/bench.py`` (``same_chip``), in the top and iq benches
    * - R9
      - moderate

@@ -1,5 +1,5 @@
-"""Decks of the calibration benches: one transient with the search through d_cosim, then AC decks that hold
-the same kit devices in the same order, with the found code on pin sources."""
+"""Decks of the calibration benches: one transient with the search through d_cosim, then AC decks in which the
+macro's logic is held on sources at the found code, with the same kit devices in the same order."""
 
 import os
 import re
@@ -20,7 +20,8 @@ BITS = 5
 RESET_CODE = 16
 # nodes whose dc level moves with mismatch and not with the search state
 PROBES = ["xdut.vcm", "xdut.vg_cs", "xdut.vst"]
-LOGIC_OUTPUTS = ["trim4", "trim3", "trim2", "trim1", "trim0", "cal_en", "cal_reset", "cal_charge", "cal_strobe"]
+TRIM = [f"trim{bit}" for bit in range(4, -1, -1)]
+HOLD = ROOT / "benches/lib/cal_hold.sp"
 
 
 class BenchError(RuntimeError):
@@ -71,13 +72,15 @@ def _level(bit, vdd_dig):
     return f"{vdd_dig * bool(bit):.6g}"
 
 
-def frame(run, title):
-    """Lines common to every deck of one run, kit devices in a fixed order."""
+def frame(run, title, logic):
+    """Lines common to every deck of one run, kit devices in a fixed order. The logic inside the macro is the
+    subcircuit cal_logic of the file given, co-simulated or held."""
     return [
         f"* {title}",
         f'.include "{run.header}"',
         f'.include "{run.netlist}"',
         f'.include "{ROOT}/circuits/shuvm.sp"',
+        f'.include "{logic}"',
         f'.include "{ROOT}/benches/lib/macro.sp"',
         f".param vdd_dig={run.vdd_dig}",
         "vrf_p src_p 0 dc 0 ac 0.5",
@@ -100,13 +103,16 @@ def state_pins(setting, vdd_dig, enable=1):
     return lines
 
 
-def logic_pins(code, vdd_dig):
-    """The logic's outputs on pin sources as after the search: the trim at its code, the rest low."""
-    lines = []
-    for name in LOGIC_OUTPUTS:
-        bit = int(name[-1]) if name.startswith("trim") else None
-        lines += pin(name, _level(code >> bit & 1, vdd_dig) if bit is not None else 0)
-    return lines
+def held_inputs(vdd_dig):
+    """The clock stopped and the reset released, as once the search has finished. The held logic reads neither."""
+    return pin("clk_ref", 0) + pin("rst_n", _level(1, vdd_dig))
+
+
+def hold_code(code, vdd_dig):
+    """Control lines that set the held logic's trim outputs to a code. Its other outputs stay low."""
+    if not 0 <= code < 2 ** BITS:
+        raise BenchError(f"trim code {code} is outside 0..{2 ** BITS - 1}")
+    return [f"alter @v.xdut.xlogic.v{name}[dc]={_level(code >> int(name[-1]) & 1, vdd_dig)}" for name in TRIM]
 
 
 def read_named(text, tag, names):
@@ -154,18 +160,16 @@ def logic_wrapper(run, vvp):
     wanted = "$ROOT/build/rtl/cal_search.vvp"
     if wanted not in text:
         raise BenchError(f"benches/lib/cal_search.sp no longer loads {wanted}")
-    target = run.folder / "cal_search_cosim.sp"
+    target = run.folder / "cal_search.sp"
     target.write_text(text.replace(wanted, f"./{vvp.name}"))
     return target
 
 
 def calibration_deck(run, vvp, setting):
     stop = RESET_TIME + (BITS * TRIAL_PERIODS + 4) * PERIOD
-    lines = frame(run, "shuvm calibration through the search")
+    lines = frame(run, "shuvm calibration through the search", logic_wrapper(run, vvp))
     lines += state_pins(setting, run.vdd_dig)
     lines += [
-        f'.include "{logic_wrapper(run, vvp)}"',
-        f"xlogic clk_ref rst_n cal_cmp {' '.join(LOGIC_OUTPUTS[:5])} cal_done {' '.join(LOGIC_OUTPUTS[5:])} 0 cal_search_cosim",
         f"vclk clk_drv 0 pulse(0 {run.vdd_dig} {PERIOD / 2} 0.2n 0.2n {PERIOD / 2 - 0.2e-9} {PERIOD})",
         "rclk clk_drv clk_ref 50",
         f"vrst rst_drv 0 pwl(0 0 {RESET_TIME} 0 {RESET_TIME + 0.2e-9} {run.vdd_dig})",
@@ -173,7 +177,7 @@ def calibration_deck(run, vvp, setting):
         ".control",
         f"tran 1n {stop}",
         *probe_lines(True),
-        *(f"meas tran {name}_end find v({name}) at={stop - 1e-9}" for name in [*LOGIC_OUTPUTS[:5], "cal_done"]),
+        *(f"meas tran {name}_end find v({name}) at={stop - 1e-9}" for name in [*TRIM, "cal_done"]),
         ".endc",
         ".end",
     ]
@@ -182,7 +186,7 @@ def calibration_deck(run, vvp, setting):
 
 def read_code(text, vdd_dig):
     levels = {}
-    for name in [*LOGIC_OUTPUTS[:5], "cal_done"]:
+    for name in [*TRIM, "cal_done"]:
         match = re.search(rf"(?im)^{name}_end\s*=\s*(\S+)", text)
         if not match:
             raise BenchError(f"the calibration printed no {name}_end")
@@ -196,18 +200,19 @@ def read_code(text, vdd_dig):
 
 
 def ac_deck(run, points):
-    """AC at 5.8 GHz of each (trim code, setting) point, with the logic's outputs held by pin sources as after the search.
+    """AC at 5.8 GHz of each (trim code, setting) point, with the logic held at the point's trim code.
     The operating point is taken first with the logic's outputs low, as the transient deck starts."""
-    lines = frame(run, "shuvm ac sweep with the logic's outputs on pin sources")
+    lines = frame(run, "shuvm ac sweep with the logic held", HOLD)
     lines += state_pins(steering.setting(0), run.vdd_dig)
-    # the logic's outputs start low in the transient, so the probes are compared with them low
-    lines += logic_pins(0, run.vdd_dig)
+    lines += held_inputs(run.vdd_dig)
     # only what is read is saved, and each plot is dropped once printed: a plot of every node per point ran a
     # 64-point sweep past 3 GB
     nodes = ["rf_out_p", "rf_out_n", "rf_in_p", "rf_in_n", "xdut.gi_p", "xdut.gi_n", "xdut.gq_p", "xdut.gq_n", *PROBES]
-    lines += [".control", "save " + " ".join(f"v({node})" for node in nodes), *probe_lines(False), "destroy all"]
+    lines += [".control", "save " + " ".join(f"v({node})" for node in nodes)]
+    # the logic's outputs start low in the transient, so the probes are compared with them low
+    lines += [*hold_code(0, run.vdd_dig), *probe_lines(False), "destroy all"]
     for index, (code, setting) in enumerate(points):
-        lines += [f"alter vtrim{bit} dc={_level(code >> bit & 1, run.vdd_dig)}" for bit in range(5)]
+        lines += hold_code(code, run.vdd_dig)
         for name, value in (("sign_i", setting.sign_i), ("sign_q", setting.sign_q)):
             lines.append(f"alter v{name} dc={_level(value, run.vdd_dig)}")
         for path, value in (("i", setting.code_i), ("q", setting.code_q)):

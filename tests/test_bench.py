@@ -1,6 +1,12 @@
+import re
+from pathlib import Path
+from types import SimpleNamespace
+
 import pytest
 
-from shuvm import bench
+from shuvm import bench, steering
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def code_log(levels, done=1.2):
@@ -68,9 +74,78 @@ def test_named_values_read_once():
         bench.read_named("margin cs_p nan\n", "margin", ["cs_p"])
 
 
-def test_logic_pins_hold_the_code():
-    lines = "\n".join(bench.logic_pins(0b10110, 1.2))
-    for bit, level in zip(range(5), ["0", "1.2", "1.2", "0", "1.2"]):
-        assert f"vtrim{bit} drv_trim{bit} 0 dc {level}\n" in lines + "\n"
-    for name in ("cal_en", "cal_reset", "cal_charge", "cal_strobe"):
-        assert f"v{name} drv_{name} 0 dc 0\n" in lines + "\n"
+def netlist(path):
+    """Lower-case lines of a netlist, continuations joined and comments dropped."""
+    text = path.read_text().lower().replace("\n+", " ")
+    return [" ".join(line.split()) for line in text.splitlines() if line.strip() and not line.startswith("*")]
+
+
+def subckt_ports(lines, name):
+    return next(line.split()[2:] for line in lines if line.startswith(f".subckt {name} "))
+
+
+def test_macro_ports_follow_the_table():
+    ports = subckt_ports(netlist(ROOT / "circuits/shuvm.sp"), "shuvm")
+    assert ports == ["rf_in_p", "rf_in_n", "rf_out_p", "rf_out_n", "vdd", "vss", "ibias", "en", "sign_i", "sign_q",
+                     *(f"code_i{bit}" for bit in range(4, -1, -1)), *(f"code_q{bit}" for bit in range(4, -1, -1)),
+                     "clk_ref", "rst_n", "cal_done", *(f"trim{bit}" for bit in range(4, -1, -1))]
+    instance = next(line.split() for line in netlist(ROOT / "benches/lib/macro.sp") if line.startswith("xdut "))
+    assert instance[1:-1] == ports and instance[-1] == "shuvm"
+
+
+def test_hold_swaps_only_the_xspice_parts():
+    cosim = netlist(ROOT / "benches/lib/cal_search.sp")
+    hold = netlist(bench.HOLD)
+    assert subckt_ports(hold, "cal_logic") == subckt_ports(cosim, "cal_logic")
+    passives = [line for line in cosim if line[0] in "rx"]
+    assert len(passives) == 20 and [line for line in hold if line[0] in "rx"] == passives
+
+    bridge = next(line for line in cosim if line.startswith("abridge_out "))
+    driven = bridge.split("[")[2].split("]")[0].split()
+    sources = [line.split() for line in hold if line[0] == "v"]
+    assert [words[1] for words in sources] == driven
+    assert all(words[2] == "vss" for words in sources)
+    # the reset code 16 until a deck alters it
+    assert [words[-1] for words in sources] == ["{vdd_dig}"] + ["0"] * 9
+
+
+def fake_run(tmp_path):
+    return SimpleNamespace(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", folder=tmp_path,
+                           vdd_dig=1.2)
+
+
+def held_codes(text):
+    """The trim codes that a deck's alter lines hold, in order."""
+    levels = re.findall(r"(?m)^alter @v\.xdut\.xlogic\.vtrim(\d)\[dc\]=(\S+)$", text)
+    assert len(levels) % 5 == 0
+    codes = []
+    for start in range(0, len(levels), 5):
+        group = levels[start:start + 5]
+        assert [int(bit) for bit, _ in group] == [4, 3, 2, 1, 0]
+        codes.append(sum((float(level) > 0.6) << int(bit) for bit, level in group))
+    return codes
+
+
+def test_ac_deck_holds_each_point_code(tmp_path):
+    text = bench.ac_deck(fake_run(tmp_path), [(13, steering.setting(0)), (18, steering.setting(8))])
+    assert f'.include "{bench.HOLD}"' in text
+    # low for the operating point, as the transient starts, then each point's code
+    assert held_codes(text) == [0, 13, 18]
+    assert "alter @v.xdut.xlogic.vtrim1[dc]=1.2" in text
+    assert "vclk_ref drv_clk_ref 0 dc 0" in text and "vrst_n drv_rst_n 0 dc 1.2" in text
+    assert not re.search(r"(?m)^v(trim|cal_)", text)
+
+
+def test_hold_code_out_of_range_fails():
+    assert held_codes("\n".join(bench.hold_code(31, 1.2))) == [31]
+    for code in (-1, 32):
+        with pytest.raises(bench.BenchError):
+            bench.hold_code(code, 1.2)
+
+
+def test_calibration_deck_takes_the_cosimulated_logic(tmp_path):
+    text, _ = bench.calibration_deck(fake_run(tmp_path), tmp_path / "cal_search.vvp", steering.setting(0))
+    wrapper = tmp_path / "cal_search.sp"
+    assert f'.include "{wrapper}"' in text and str(bench.HOLD) not in text
+    assert 'sim_args=["./cal_search.vvp"]' in wrapper.read_text()
+    assert not re.search(r"(?m)^(xlogic|v(trim|cal_)|alter)", text)

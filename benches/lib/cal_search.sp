@@ -1,6 +1,6 @@
 * calibration search logic in icarus through d_cosim
 
-.subckt cal_search_cosim clk rst_n cmp trim4 trim3 trim2 trim1 trim0 cal_done cal_en cal_reset
+.subckt cal_logic clk rst_n cmp trim4 trim3 trim2 trim1 trim0 cal_done cal_en cal_reset
 + cal_charge cal_strobe vss
 
 * pins into the logic, one threshold so no unknown reaches the logic on an edge
@@ -39,4 +39,4 @@ xw_cal_en cal_en vss cparasitic c=2f
 xw_cal_reset cal_reset vss cparasitic c=2f
 xw_cal_charge cal_charge vss cparasitic c=2f
 xw_cal_strobe cal_strobe vss cparasitic c=2f
-.ends cal_search_cosim
+.ends cal_logic

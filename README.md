@@ -126,7 +126,7 @@ charge pump and the comparator.
 
 | file | block |
 |---|---|
-| `circuits/shuvm.sp` | top level, output coupling capacitors, wire loads between blocks |
+| `circuits/shuvm.sp` | top level with the search logic as an instance, output coupling capacitors, wire loads between blocks |
 | `circuits/ppf.sp` | RC-CR polyphase filter with a 5-bit bank on each capacitor, input coupling, bias at vcm |
 | `circuits/qsw.sp` | transfer-gate crossbar for the path polarity, dummy loads, coupling into the VGA gates |
 | `circuits/vga_core.sp` | both VGAs and the summing node, the only drawn block (`layout/vga_core.py`) |
@@ -134,7 +134,7 @@ charge pump and the comparator.
 | `circuits/bias.sp` | mirrors of ibias, the CS gate and steering bias references of both VGAs, the switch common mode |
 | `circuits/ind_ct.sp` | centre-tapped inductor model, Q = 10 at 5.8 GHz (the PDK has no inductor model) |
 | `circuits/cal_cp.sp`, `cal_replica.sp`, `cal_cmp.sp` | charge pump, RC replica, StrongARM comparator with SR latch |
-| `rtl/cal_search.sv` | binary search, run inside ngspice through d_cosim and Icarus |
+| `rtl/cal_search.sv` | binary search, run inside ngspice through d_cosim and Icarus (`benches/lib/cal_search.sp`) |
 
 ## Benches
 
@@ -153,8 +153,13 @@ and six mismatch samples at tt and ss_hot, iq at four corners with six samples a
 samples at ss_hot, p1db and supply at tt. The planted fault's rerun of the vga bench at every corner took 4.4
 minutes, and `signoff/vga_core.toml` one minute.
 
-The top and iq benches write a transient deck and an AC deck that hold the same kit devices in the same order, so a
-mismatch sample draws the same values in both. Both print the same operating-point probes, and the bench fails when
+The search logic is an instance inside the macro, and each deck supplies its subcircuit `cal_logic`. The
+calibration transients of the top, iq, vga and supply benches take the co-simulated search from
+`benches/lib/cal_search.sp`. The AC decks and the p1db deck take `benches/lib/cal_hold.sp`, which drives the same
+outputs from sources through the same resistors and wire loads, with the trim at the reset code 16 until the deck
+alters it and every other output low. The top and iq benches
+therefore write a transient deck and an AC deck that hold the same kit devices in the same order, so a mismatch
+sample draws the same values in both. Both print the same operating-point probes, and the bench fails when
 they differ. The measurement code is the Python package `shuvm`, tested by `pytest`.
 
 ## Layout
