@@ -3,7 +3,7 @@ export PATH := $(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: setup rtl gds test signoff check modulator crossings clean
+.PHONY: setup rtl gds model model-record logic flow test signoff check modulator crossings clean
 
 setup: $(VENV)/.done
 
@@ -18,6 +18,23 @@ build/rtl/cal_search.vvp: rtl/cal_search.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+model: build/model/shuvm.osdi
+
+build/model/shuvm.osdi: model/shuvm.va
+	mkdir -p build/model
+	openvaf --target_cpu generic $< -o $@
+
+# rms phase error of the model from 5 to 6.5 GHz at every trim code, on the parameters of a model bench run at tt
+model-record: setup model
+	signoff sim signoff/shuvm.toml model --corner tt --samples 0 --out build/record/signoff
+	python3 model/record.py build/record/signoff/spec/model/tt
+
+logic: setup
+	signoff sim signoff/shuvm.toml logic
+
+flow: setup
+	python3 flow/run.py build/flow
+
 gds:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vga_core.py -rd output=build/gds/vga_core.gds
@@ -29,7 +46,7 @@ modulator: setup rtl
 	signoff sim signoff/shuvm.toml top --corner tt
 	@cat build/signoff/shuvm.sim.top/spec/top/tt/command.log
 
-signoff: setup rtl gds
+signoff: setup rtl gds model
 	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 		signoff run $$config || status=1; \
 	done; \

@@ -339,17 +339,23 @@ def measure(run):
     code, probes = bench.calibrate(run)
     settings = steering.table()
     before = cpu_seconds()
-    transistors, _, _ = bench.sweep(run, [(code, setting) for setting in settings], probes, "states")
+    (transistors, _, _), transistor_band = bench.sweep_band(run, [(code, setting) for setting in settings], probes,
+                                                            "states", BAND)
     transistor_cpu = cpu_seconds() - before
 
-    # the model at that code, then on its own calibration over the band
-    at_code, _, model_cpu = model_sweep(run, osdi, parameters, code, (1, bench.FREQUENCY, bench.FREQUENCY), "states_model")
-    band, model_code, _ = model_sweep(run, osdi, parameters, -1, BAND, "band_model")
-    at_code = at_code[:, 0]
-    check_mirror(parameters, code, at_code)
+    # the model at that code, then on its own calibration
     band_frequencies = frequencies(BAND)
     centre = int(np.argmin(np.abs(band_frequencies - bench.FREQUENCY)))
+    model_band, _, model_cpu = model_sweep(run, osdi, parameters, code, BAND, "states_model")
+    at_code = model_band[:, centre]
+    check_mirror(parameters, code, at_code)
+    band, model_code, _ = model_sweep(run, osdi, parameters, -1, BAND, "band_model")
     band_rms = [vector.rms_phase_error_deg(band[:, index]) for index in range(band.shape[1])]
+    lines = ["frequency transistors_deg model_deg"]
+    for index, frequency in enumerate(band_frequencies):
+        lines.append(f"{frequency:.6e} {vector.rms_phase_error_deg(transistor_band[:, index]):.4f} "
+                     f"{vector.rms_phase_error_deg(model_band[:, index]):.4f}")
+    (run.folder / "rms_against_frequency.txt").write_text("\n".join(lines) + "\n")
 
     difference = vector.phase_errors_deg(at_code) - vector.phase_errors_deg(transistors)
     difference = (difference + 180) % 360 - 180
@@ -368,6 +374,8 @@ def measure(run):
         "model_rms_phase_error_deg": band_rms[centre],
         "model_rms_gain_error_db": vector.rms_gain_error_db(band[:, centre]),
         "rms_phase_error_band_deg": max(band_rms),
+        "rms_phase_error_band_transistors_deg": max(vector.rms_phase_error_deg(transistor_band[:, index])
+                                                    for index in range(transistor_band.shape[1])),
         "model_sweep_cpu_s": model_cpu,
         "transistor_sweep_cpu_s": transistor_cpu,
         "cpu_time_ratio": transistor_cpu / model_cpu,

@@ -12,9 +12,11 @@ set_load 0.02 [all_outputs]
 set_input_delay -clock clk -clock_fall -max 4.0 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 0.5 [get_ports cmp]
 
-# rst_n is taken as released by a register on clk_ref outside the macro
-set_input_delay -clock clk -max 5.0 [get_ports rst_n]
-set_input_delay -clock clk -min 0.5 [get_ports rst_n]
+# rst_n is released at any time in the period and reaches only the reset
+# synchroniser, so its paths are cut. The input delay only keeps check_setup
+# from reporting the port.
+set_input_delay -clock clk 0.0 [get_ports rst_n]
+set_false_path -from [get_ports rst_n]
 
 # every output must settle at its analog block before the next rising edge, so
 # cal_strobe and cal_reset, launched on the falling edge, get half a period

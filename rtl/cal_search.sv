@@ -15,8 +15,21 @@ module cal_search (
     logic [1:0] phase;
     logic [4:0] trial;
     logic       started;
+    logic [1:0] reset_stages;
+    logic       search_rst_n;
 
     assign cal_en = ~cal_done;
+
+    // rst_n is released asynchronously to clk, so it resets only these two
+    // flops and the rest leave reset together on a rising edge of clk
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_stages <= 2'b00;
+        else
+            reset_stages <= {reset_stages[0], 1'b1};
+    end
+
+    assign search_rst_n = reset_stages[1];
 
     // one trial is four periods:
     //   phase 0  trial bit already set in trim, cal_reset falls at the falling edge
@@ -25,8 +38,8 @@ module cal_search (
     //   phase 3  cal_strobe falls and cal_reset rises at the falling edge
     // the rising edge that ends phase 3 keeps or clears the trial bit from cmp,
     // which the comparator's sr latch holds, and sets the next trial bit
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge search_rst_n) begin
+        if (!search_rst_n) begin
             trim       <= 5'b10000;
             trial      <= 5'b10000;
             phase      <= 2'd3;
@@ -50,8 +63,8 @@ module cal_search (
 
     // cal_reset is released half a period before the charge window so the
     // reset switch never shunts charging current
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(negedge clk or negedge search_rst_n) begin
+        if (!search_rst_n) begin
             cal_strobe <= 1'b0;
             cal_reset  <= 1'b1;
         end else begin

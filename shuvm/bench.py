@@ -18,6 +18,9 @@ RESET_TIME = 100e-9
 TRIAL_PERIODS = 4
 BITS = 5
 RESET_CODE = 16
+WAVE = "v(xdut.vr) v(xdut.vc) v(xdut.cal_charge) v(xdut.cal_strobe) v(xdut.cal_cmp) v(cal_done)"
+# the search starts this many periods after the release of rst_n
+SYNCHRONISER_PERIODS = 2
 # nodes whose dc level moves with mismatch and not with the search state
 PROBES = ["xdut.vcm", "xdut.vg_cs", "xdut.vst"]
 TRIM = [f"trim{bit}" for bit in range(4, -1, -1)]
@@ -166,7 +169,7 @@ def logic_wrapper(run, vvp):
 
 
 def calibration_deck(run, vvp, setting):
-    stop = RESET_TIME + (BITS * TRIAL_PERIODS + 4) * PERIOD
+    stop = RESET_TIME + (BITS * TRIAL_PERIODS + SYNCHRONISER_PERIODS + 4) * PERIOD
     lines = frame(run, "shuvm calibration through the search", logic_wrapper(run, vvp))
     lines += state_pins(setting, run.vdd_dig)
     lines += [
@@ -178,6 +181,11 @@ def calibration_deck(run, vvp, setting):
         f"tran 1n {stop}",
         *probe_lines(True),
         *(f"meas tran {name}_end find v({name}) at={stop - 1e-9}" for name in [*TRIM, "cal_done"]),
+        # linearize makes a plot of its own, so it comes after every measure
+        "set wr_vecnames",
+        "set wr_singlescale",
+        f"linearize {WAVE}",
+        f"wrdata calibration_wave.txt {WAVE}",
         ".endc",
         ".end",
     ]
@@ -199,9 +207,15 @@ def read_code(text, vdd_dig):
     return sum(levels[f"trim{bit}"] << bit for bit in range(5))
 
 
-def ac_deck(run, points):
+def ac_deck(run, points, band=None):
     """AC at 5.8 GHz of each (trim code, setting) point, with the logic held at the point's trim code.
-    The operating point is taken first with the logic's outputs low, as the transient deck starts."""
+    The operating point is taken first with the logic's outputs low, as the transient deck starts.
+    A band (count, start, stop) that holds 5.8 GHz sweeps those frequencies too, each printed on a band line."""
+    count, start, stop = band or (1, FREQUENCY, FREQUENCY)
+    frequencies = np.linspace(start, stop, count)
+    centre = int(np.argmin(np.abs(frequencies - FREQUENCY)))
+    if abs(frequencies[centre] - FREQUENCY) > 1e3:
+        raise BenchError(f"the band {band} does not hold {FREQUENCY:g} Hz")
     lines = frame(run, "shuvm ac sweep with the logic held", HOLD)
     lines += state_pins(steering.setting(0), run.vdd_dig)
     lines += held_inputs(run.vdd_dig)
@@ -218,14 +232,19 @@ def ac_deck(run, points):
         for path, value in (("i", setting.code_i), ("q", setting.code_q)):
             lines += [f"alter vcode_{path}{bit} dc={_level(value >> bit & 1, run.vdd_dig)}" for bit in range(4, -1, -1)]
         lines += [
-            f"ac lin 1 {FREQUENCY} {FREQUENCY}",
+            f"ac lin {count} {start} {stop}",
             "let h = (v(rf_out_p)-v(rf_out_n))/(v(rf_in_p)-v(rf_in_n))",
             "let gi = (v(xdut.gi_p)-v(xdut.gi_n))/(v(rf_in_p)-v(rf_in_n))",
             "let gq = (v(xdut.gq_p)-v(xdut.gq_n))/(v(rf_in_p)-v(rf_in_n))",
-            "let hr = real(h)", "let hi = imag(h)", "let ir = real(gi)", "let ii = imag(gi)", "let qr = real(gq)", "let qi = imag(gq)",
-            f'echo "point {index} $&hr $&hi $&ir $&ii $&qr $&qi"',
-            "destroy all",
         ]
+        for step in range(count):
+            lines += [f"let hr = real(h[{step}])", f"let hi = imag(h[{step}])", f"let ir = real(gi[{step}])",
+                      f"let ii = imag(gi[{step}])", f"let qr = real(gq[{step}])", f"let qi = imag(gq[{step}])"]
+            if step == centre:
+                lines.append(f'echo "point {index} $&hr $&hi $&ir $&ii $&qr $&qi"')
+            if count > 1:
+                lines.append(f'echo "band {index} {step} $&hr $&hi"')
+        lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -244,6 +263,23 @@ def read_states(text, count):
         raise BenchError(f"the ac deck printed points {sorted(rows)}, not 0..{count - 1}")
     array = np.array([rows[index] for index in range(count)])
     return array[:, 0] + 1j * array[:, 1], array[:, 2] + 1j * array[:, 3], array[:, 4] + 1j * array[:, 5]
+
+
+def read_band(text, count, steps):
+    """The output over the band, shaped (points, frequencies), from the band lines of an ac deck."""
+    values = {}
+    for match in re.finditer(r"(?m)^band (\d+) (\d+) (\S+) (\S+)$", text):
+        try:
+            values[int(match[1]), int(match[2])] = complex(float(match[3]), float(match[4]))
+        except ValueError:
+            raise BenchError(f"garbled band line: {match[0]}") from None
+    wanted = {(index, step) for index in range(count) for step in range(steps)}
+    if set(values) != wanted:
+        raise BenchError(f"the ac deck printed {len(values)} band values, not {len(wanted)}")
+    array = np.array([[values[index, step] for step in range(steps)] for index in range(count)])
+    if not np.all(np.isfinite(array)):
+        raise BenchError("a band value is not finite")
+    return array
 
 
 def same_chip(first, second, tolerance=1e-4):
@@ -265,6 +301,13 @@ def sweep(run, points, probes, name):
     text = run.simulate(name, ac_deck(run, points))
     same_chip(probes, read_probes(text))
     return read_states(text, len(points))
+
+
+def sweep_band(run, points, probes, name, band):
+    """As sweep, and the output at each frequency of the band as well."""
+    text = run.simulate(name, ac_deck(run, points, band))
+    same_chip(probes, read_probes(text))
+    return read_states(text, len(points)), read_band(text, len(points), band[0])
 
 
 def report(figures):

@@ -4,6 +4,7 @@ module cal_search_tb;
 
     localparam real PERIOD = 25.0;
     localparam int  SEARCH = 20;
+    localparam int  LATENCY = 2;
     localparam int  LIMIT = 40;
     localparam int  HOLD = 8;
     localparam real OFFSET = 0.01;
@@ -85,7 +86,7 @@ module cal_search_tb;
     always @(posedge cal_charge) begin
         charge_rise = $realtime;
         charges++;
-        if (edges != 4 * charges - 2)
+        if (edges != LATENCY + 4 * charges - 2)
             fail($sformatf("charge pulse %0d rose on edge %0d", charges, edges));
     end
 
@@ -96,7 +97,7 @@ module cal_search_tb;
     always @(posedge cal_strobe) begin
         strobe_rise = $realtime;
         strobes++;
-        if (edges != 4 * strobes - 1 || clk !== 1'b0)
+        if (edges != LATENCY + 4 * strobes - 1 || clk !== 1'b0)
             fail($sformatf("strobe %0d rose after edge %0d", strobes, edges));
     end
 
@@ -151,8 +152,8 @@ module cal_search_tb;
             fail($sformatf("balance %0.2f: cal_done never rose in %0d periods", code, LIMIT));
             return;
         end
-        if (edges != SEARCH + 1)
-            fail($sformatf("balance %0.2f: cal_done rose %0d periods into the search", code, edges - 1));
+        if (edges != LATENCY + SEARCH + 1)
+            fail($sformatf("balance %0.2f: cal_done rose %0d periods into the search", code, edges - LATENCY - 1));
         if (charges != 5 || strobes != 5)
             fail($sformatf("balance %0.2f: %0d charge pulses and %0d strobes", code, charges, strobes));
         if (trim !== nearest(code))
@@ -175,6 +176,15 @@ module cal_search_tb;
         balance = code;
         enter_reset();
         leave_reset();
+        finish_search(code);
+    endtask
+
+    // release a set time after a rising edge
+    task automatic calibrate_near_edge(input real code, input realtime after_rise);
+        balance = code;
+        enter_reset();
+        @(posedge clk) #(after_rise);
+        rst_n = 1'b1;
         finish_search(code);
     endtask
 
@@ -209,8 +219,15 @@ module cal_search_tb;
             calibrate(code + 0.5 + OFFSET);
         end
 
-        for (int clock_edges = 1; clock_edges <= 2 * SEARCH + 3; clock_edges += 2)
+        for (int clock_edges = 1; clock_edges <= 2 * (LATENCY + SEARCH) + 3; clock_edges += 2)
             interrupt(clock_edges % 4 == 1 ? 3.3 : 27.8, clock_edges % 4 == 1 ? 27.8 : 3.3, clock_edges);
+
+        // releases a few ps either side of each clock edge
+        for (int skew = -3; skew <= 3; skew++)
+            if (skew != 0) begin
+                calibrate_near_edge(skew < 0 ? 21.4 : 10.6, PERIOD + skew * 1e-3);
+                calibrate_near_edge(skew < 0 ? 10.6 : 21.4, PERIOD / 2 + skew * 1e-3);
+            end
 
         $display("failures = %0d", failures);
         $finish(0);

@@ -149,3 +149,38 @@ def test_calibration_deck_takes_the_cosimulated_logic(tmp_path):
     assert f'.include "{wrapper}"' in text and str(bench.HOLD) not in text
     assert 'sim_args=["./cal_search.vvp"]' in wrapper.read_text()
     assert not re.search(r"(?m)^(xlogic|v(trim|cal_)|alter)", text)
+
+
+def band_lines(count, steps, drop=None, garble=None):
+    lines = []
+    for index in range(count):
+        for step in range(steps):
+            if (index, step) == drop:
+                continue
+            real = "1.0e-1x" if (index, step) == garble else f"{index + 0.1 * step}"
+            lines.append(f"band {index} {step} {real} {-step}")
+    return "\n".join(lines) + "\n"
+
+
+def test_band_values_by_point_and_frequency():
+    band = bench.read_band(band_lines(2, 3), 2, 3)
+    assert band.shape == (2, 3)
+    assert band[1, 2] == pytest.approx(1.2 - 2j)
+    assert band[0, 1] == pytest.approx(0.1 - 1j)
+
+
+@pytest.mark.parametrize("text", [band_lines(2, 3, drop=(1, 0)), band_lines(2, 3, garble=(0, 2)), band_lines(2, 2)])
+def test_missing_or_garbled_band_values_fail(text):
+    with pytest.raises(bench.BenchError):
+        bench.read_band(text, 2, 3)
+
+
+def test_band_deck_prints_the_centre_as_the_point(tmp_path):
+    text = bench.ac_deck(fake_run(tmp_path), [(13, steering.setting(0))], (7, 5.725e9, 5.875e9))
+    assert "ac lin 7 5725000000.0 5875000000.0" in text
+    assert len(re.findall(r'(?m)^echo "band 0 \d ', text)) == 7
+    # 5.8 GHz is the fourth of the seven frequencies
+    point = text.index('echo "point 0 ')
+    assert text.rindex("let hr = real(h[3])", 0, point) > text.rindex("let hr = real(h[2])", 0, point)
+    with pytest.raises(bench.BenchError, match="does not hold"):
+        bench.ac_deck(fake_run(tmp_path), [(13, steering.setting(0))], (6, 5.725e9, 5.875e9))
