@@ -150,6 +150,54 @@ Tail and supply paths over their current density
    at 82 % of its limit at ff_cold. The tails rose from 68 to 71 fF and the summing node from 63.6 to 65.5 fF.
    The kit gives its limits at 105 C only, and those were used.
 
+Model
+-----
+
+Figures in this part come from ``signoff sim signoff/shuvm.toml model`` on the tree of commit 099dab2 and its
+successors, and from fits of the same block runs in the session's own run folders.
+
+Filter fit without an impedance level
+   The first fit used only the i, q and gate voltages over the pin voltage. Those ratios hold for any impedance
+   level, so the fit drifted to a 344 kohm filter with capacitors of a few attofarads and a gate ratio error up to
+   1.1 degrees. The pin admittance is now fitted with them, which fixes the level, and the gate ratio is fitted on
+   its own as well, because it sets the phase of every state.
+
+Gate paths that differ in the drawn core
+   With one switch load for both paths the fitted gate ratio was 0.85 degrees off the simulated one at every trim
+   code, while the i and q node voltages matched. The drawn core's wiring to the I and Q gates differs, so each
+   path now has its own load and divider. The gate ratio then fits within 0.26 degrees over the 32 trim codes at
+   tt.
+
+Summing node loading not linear in the code
+   The summing node's conductance was 0.26 mS higher at code 16 than at code 0, and lower again at code 31. An on
+   unit's drain conductance leaks into the tail, whose current the off units take, so that part grows with on
+   units times off units. The model now carries a term in code times (31 - code) for conductance and capacitance
+   beside the linear one, and the fitted admittance is within 0.08 dB and 1.1 degrees over the codes and the band.
+
+Threshold of the replica alone
+   The replica's resistance and capacitance alone put the search's stop at code 15 at tt, where the loop stops at
+   13. The charge pump's switch and mirror deliver 0.967 of I T in one window. The model bench now runs one trial
+   of the pump, replica and comparator in a transient and takes the charge delivered from it, and the model's
+   codes are 13, 3, 3 and 25 against the transistors' 13, 3, 2 and 26 (tt, ss_cold, ss_hot, ff_cold).
+
+Compiled model that bound its nodes wrongly
+   With the trim and cal_done pins as outputs of the Verilog-A module, the compiled model gave every state the
+   same output, 20 to 30 dB above the fit, while the same equations in Python were right. Removing the six logic
+   ports, or leaving two parameters unused, each changed the result, so the fault lies in how the compiler or the
+   simulator's OSDI interface handles this module, not in the equations. The model has no logic pins now, its
+   trim code is an operating-point value, and every model bench run fails unless the compiled model matches
+   ``model/fit.py`` within 0.01 degrees and 0.001 dB in each of the 32 states.
+
+Logic
+-----
+
+Reset released into the flops directly
+   rst_n, a pin released by the chip without regard to clk_ref, reset all 17 flops of the search, two of them on
+   the falling edge, so a release near either edge could start some flops a period before others. This was
+   found while constraining the stock flow. A two-flop synchroniser now releases the search on the second rising
+   edge after rst_n rises, and only the synchroniser sees rst_n. The calibration transients run two periods
+   longer for it.
+
 Open limits
 -----------
 

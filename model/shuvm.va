@@ -82,6 +82,7 @@ module shuvm_model(rf_in_p, rf_in_n, rf_out_p, rf_out_n, vdd, vss, ibias, en, si
     parameter real r_replica = 15e3 from (0:inf);
     parameter real c_replica = 1.4e-12 from (0:inf);
     parameter real c_replica_unit = 3e-14 from (0:inf);
+    // the pump's current ratio is reported only, as the charge ratio holds its effect
     parameter real current_ratio = 1 from (0:inf);
     parameter real charge_ratio = 1 from (0:inf);
     parameter real period = 25e-9 from (0:inf);
@@ -92,7 +93,6 @@ module shuvm_model(rf_in_p, rf_in_n, rf_out_p, rf_out_n, vdd, vss, ibias, en, si
     parameter real r_bias = 12e3 from (0:inf);
     parameter real leak = 1e-12 from (0:inf);
     parameter real r_drive = 1e-3 from (0:inf);
-
 
     real high, code_i, code_q, x_i, x_q, sign_factor_i, sign_factor_q;
     real a_i, b_i, a_q, b_q, on, off, unit_g, gate_i, gate_q, limit, share_i, share_q;

@@ -1,0 +1,54 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "doc"))
+
+import figures  # noqa: E402
+
+RUN = ROOT / "tests/cases/figures_run"
+
+
+def test_worst_corner_skips_samples():
+    rows = figures.values(RUN)
+    assert figures.worst_corner(rows, "rms_phase_error") == "ss_cold"
+
+
+def test_worst_corner_in_either_order():
+    rows = figures.values(RUN)
+    assert figures.worst_corner(list(reversed(rows)), "rms_phase_error") == "ss_cold"
+
+
+def test_worst_corner_of_a_missing_row_fails():
+    with pytest.raises(ValueError):
+        figures.worst_corner(figures.values(RUN), "peak_gain")
+
+
+def test_state_table_reads_gain_and_signed_error():
+    gain, error = figures.state_table(RUN / "spec/top/tt")
+    assert gain[31] == pytest.approx(1.31)
+    assert error[3] == pytest.approx(-0.3)
+    assert error[4] == pytest.approx(0.4)
+
+
+def test_state_table_with_a_state_missing_fails(tmp_path):
+    lines = (RUN / "spec/top/tt/command.log").read_text().splitlines()
+    (tmp_path / "command.log").write_text("\n".join(lines[:5] + lines[6:]) + "\n")
+    with pytest.raises(ValueError, match="31 state rows"):
+        figures.state_table(tmp_path)
+
+
+def test_characteristics_take_every_corner_and_sample(tmp_path, monkeypatch):
+    monkeypatch.setattr(figures, "CHARACTERISTICS", [("RMS phase error", ["rms_phase_error"], "at most 7", "x", "after")])
+    figures.characteristics(figures.values(RUN), "a test run", tmp_path / "table.rst")
+    lines = (tmp_path / "table.rst").read_text().splitlines()
+    row = lines[lines.index("   * - RMS phase error") + 1:lines.index("   * - RMS phase error") + 4]
+    assert row == ["     - 0.5", "     - 0.5", "     - 1.35"]
+
+
+def test_characteristics_of_a_missing_row_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(figures, "CHARACTERISTICS", [("peak gain", ["peak_gain"], "at least -2", "x", "after")])
+    with pytest.raises(ValueError, match="none of"):
+        figures.characteristics(figures.values(RUN), "a test run", tmp_path / "table.rst")

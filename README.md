@@ -67,7 +67,8 @@ the axis states because of the output conductance of the units that are on.
 
 ## Getting started
 
-The project needs ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus Verilog 13, the IHP SG13G2 PDK
+The project needs ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus Verilog 13, OpenVAF, the
+OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD and Yosys, KLayout, Magic and Netgen, the IHP SG13G2 PDK
 under `$PDK_ROOT`, Python 3.11 and `signoff`. `signoff` is the project's sign-off tool: it runs the benches at every
 corner and mismatch sample and holds each figure to the specification. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
@@ -75,6 +76,9 @@ corner and mismatch sample and holds each figure to the specification. Only a ru
 ```
 make modulator    # the whole modulator at tt: calibration through d_cosim, then the 32 states
 make check        # the Python tests, then signoff on each configuration, then signoff/pending
+make model        # compiles model/shuvm.va with OpenVAF into build/model
+make model-record # the model's RMS phase error from 5 to 6.5 GHz at every trim code, into doc/
+make flow         # cal_search through the stock OpenROAD flow, into build/flow
 ```
 
 Both set up a virtual environment in `.venv` first. `.ci/run` installs what is missing and runs `make check`.
@@ -116,8 +120,9 @@ the filter's nearest code. A trial takes four clock periods.
 | 3 | cal_strobe falls and cal_reset rises at the falling edge |
 
 The rising edge that ends phase 3 keeps the trial bit if the ramp ended above the resistor voltage, and sets the
-next one. rst_n must stay low for at least 100 ns after power-up, because the replica's resistor node must
-settle before the first strobe. In the tt calibration deck of commit e415ee3, rerun with the 4/2 um charge pump
+next one. rst_n is released through a two-flop synchroniser, so the search starts on the second rising edge of
+clk_ref after rst_n rises. rst_n must stay low for at least 100 ns after power-up, because the replica's resistor
+node must settle before the first strobe. In the tt calibration deck of commit e415ee3, rerun with the 4/2 um charge pump
 units of this design and its waveform written out, that node is at 0.301 V at 100 ns and at its final 0.316 V by
 the first strobe at 176 ns. Five bits take 20 periods (0.5 us at 40 MHz). Then cal_done rises and cal_en falls, which turns off the
 charge pump and the comparator.
@@ -135,6 +140,9 @@ charge pump and the comparator.
 | `circuits/ind_ct.sp` | centre-tapped inductor model, Q = 10 at 5.8 GHz (the PDK has no inductor model) |
 | `circuits/cal_cp.sp`, `cal_replica.sp`, `cal_cmp.sp` | charge pump, RC replica, StrongARM comparator with SR latch |
 | `rtl/cal_search.sv` | binary search, run inside ngspice through d_cosim and Icarus (`benches/lib/cal_search.sp`) |
+| `model/shuvm.va` | Verilog-A model of the whole modulator, compiled by OpenVAF; `model/fit.py` fits it from block runs |
+| `tb/cal_search_tb.sv`, `tb/cal_search_reset_tb.sv` | self-checking testbench and reset test of the search in Icarus |
+| `flow/` | the search through the stock OpenROAD flow on ihp-sg13g2 (`flow/run.py`) |
 
 ## Benches
 
