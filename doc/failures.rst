@@ -71,7 +71,18 @@ Trim residual over mismatch
    from the balance code (worst 1.68 LSB at ss_cold). With the 4/2 um units back, the CI run of commit 44c058e
    has 3 of 24 samples above 1 LSB, the worst 1.30 LSB at ff_cold, and the trimmed imbalance within 0.17 dB.
    None of the three changed the spread by more than the sampling shows, so the miss is listed with its figure.
-   What is left is the comparator offset and the replica's mismatch against the filter.
+
+   A fourth attempt went to the comparator on the tree of commit 1282515, with the reset synchroniser in. On
+   that tree the 4/2 um design ends 4 of 24 samples above 1 LSB (worst +1.30 LSB, ff_cold sample 5). A 24/1 um
+   input pair with a latch of twice the width cut the comparator's offset sigma from 1.36 to 0.55 mV (0.38
+   to 0.15 LSB, from twelve seeds of a one-trial deck at ff_cold), and the replica's scale capacitor went from
+   118 to 124 fF to bring the nominal ss_cold and ss_hot codes back to 2. The same six samples at each corner then ended 5 of 24 above
+   1 LSB, the worst -1.52 LSB at ff_cold sample 6, so the change was undone. The samples that miss moved from
+   one side of the balance code to the other with the nominal codes at ss_cold and ss_hot, so the spread is set
+   by the filter's own mismatch (balance code sigma 0.42 to 0.47 LSB) and the replica and pump's (0.33 to
+   0.51 LSB), which are anti-correlated, and by the systematic
+   residual of about +0.6 LSB at the slow corners and -0.4 LSB at ff_cold. A filter resistor of four times the
+   area would halve the first part, and is not tried here.
 
 Slow start of a wider charge pump
    With the 8/4 um units the mirror's gate node carries four times the gate area, and the replica's resistor

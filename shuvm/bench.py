@@ -238,8 +238,12 @@ def ac_deck(run, points, band=None):
             "let gq = (v(xdut.gq_p)-v(xdut.gq_n))/(v(rf_in_p)-v(rf_in_n))",
         ]
         for step in range(count):
-            lines += [f"let hr = real(h[{step}])", f"let hi = imag(h[{step}])", f"let ir = real(gi[{step}])",
-                      f"let ii = imag(gi[{step}])", f"let qr = real(gq[{step}])", f"let qi = imag(gq[{step}])"]
+            # ngspice takes a vector of one or two points as a scalar and refuses an index into it
+            at = f"[{step}]" if count > 2 else ""
+            if count == 2:
+                raise BenchError("a band needs one point or three or more")
+            lines += [f"let hr = real(h{at})", f"let hi = imag(h{at})", f"let ir = real(gi{at})",
+                      f"let ii = imag(gi{at})", f"let qr = real(gq{at})", f"let qi = imag(gq{at})"]
             if step == centre:
                 lines.append(f'echo "point {index} $&hr $&hi $&ir $&ii $&qr $&qi"')
             if count > 1:
