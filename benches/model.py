@@ -147,21 +147,10 @@ def tank_block(run):
 def replica_block(run):
     vdd_dig = run.vdd_dig
     pins = []
-    for name, level in (("cal_en", 1), ("cal_charge", 1), ("cal_reset", 0), ("cal_strobe", 0)):
+    for name, level in (("cal_en", 1), ("cal_charge", 0), ("cal_reset", 0), ("cal_strobe", 0)):
         pins += bench.pin(name, f"{vdd_dig * level:.6g}")
     pins += trim_pins(RAMP_CODE, vdd_dig)
-    control = [
-        "op",
-        "let level = v(vr)",
-        "alter vhold dc=$&level",
-        "op",
-        "let current_r = i(vmeter_r)",
-        "let current_c = i(vmeter_c)",
-        'echo "replica current_r $&current_r"',
-        'echo "replica current_c $&current_c"',
-        "alter vcal_charge dc=0",
-        "alter rhold 1e9",
-    ]
+    control = []
     for trim in range(fit.CODES):
         control += levels("trim", trim, vdd_dig)
         control += [
@@ -172,11 +161,10 @@ def replica_block(run):
         ]
     control += ["op", "let resistance = v(vr)/i(vmeter_r)", 'echo "replica resistance $&resistance"']
     text = run.simulate("block_replica", block_deck(run, "replica", "shuvm model block run: replica", pins, control))
-    names = ["current_r", "current_c", "resistance", *(f"capacitance_{trim}" for trim in range(fit.CODES))]
+    names = ["resistance", *(f"capacitance_{trim}" for trim in range(fit.CODES))]
     values = bench.read_named(text, "replica", names)
     capacitance = np.array([values[f"capacitance_{trim}"] for trim in range(fit.CODES)])
-    parameters = fit.fit_replica(np.arange(fit.CODES), capacitance, values["resistance"], values["current_r"],
-                                 values["current_c"])
+    parameters = fit.fit_replica(np.arange(fit.CODES), capacitance, values["resistance"])
     ramp, resistor = replica_ramp(run)
     parameters["charge_ratio"] = fit.charge_ratio(parameters, RAMP_CODE, ramp, resistor, bench.PERIOD)
     return parameters
@@ -207,7 +195,7 @@ def replica_ramp(run):
              f"vcal_charge drv_cal_charge 0 pwl(0 0 {start} 0 {start + edge} {vdd_dig} {start + period} {vdd_dig} "
              f"{start + period + edge} 0)",
              "rcal_charge drv_cal_charge cal_charge 1k"]
-    control = ["alter rhold 1e9", f"tran 50p {strobe}", f"meas tran ramp find v(vc) at={strobe}",
+    control = [f"tran 50p {strobe}", f"meas tran ramp find v(vc) at={strobe}",
                f"meas tran resistor find v(vr) at={strobe}", 'echo "ramp ramp $&ramp"', 'echo "ramp resistor $&resistor"']
     text = run.simulate("block_ramp", block_deck(run, "replica", "shuvm model block run: one trial of the replica",
                                                  pins, control))
@@ -249,11 +237,12 @@ def fit_quality(parameters, frequency, straight, gain, admittance):
 
 # the model's decks
 
-def model_deck(run, osdi, parameters, trim_code, points, settings, title):
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    names = " ".join(f"{name}={value:.10g}" for name, value in parameters.items())
+def model_deck(osdi, parameters, trim_code, points, vdd, vdd_dig, name):
+    """The model over the 32 states at the frequencies of points, each state's output written to NAME_STATE.txt."""
+    settings = steering.table()
+    names = " ".join(f"{key}={value:.10g}" for key, value in parameters.items())
     lines = [
-        f"* {title}",
+        f"* {name} sweep of the model",
         f".model shuvm_fit shuvm_model {names} trim_code={trim_code}",
         "nmacro rf_in_p rf_in_n rf_out_p rf_out_n vdd 0 ibias en sign_i sign_q",
         "+ code_i4 code_i3 code_i2 code_i1 code_i0 code_q4 code_q3 code_q2 code_q1 code_q0 shuvm_fit",
@@ -263,7 +252,7 @@ def model_deck(run, osdi, parameters, trim_code, points, settings, title):
         "vrf_n src_n 0 dc 0 ac 0.5 180",
         "rrf_p src_p rf_in_p 50",
         "rrf_n src_n rf_in_n 50",
-        *bench.state_pins(settings[0], run.vdd_dig),
+        *bench.state_pins(settings[0], vdd_dig),
         ".control",
         f"pre_osdi {osdi}",
         "save v(rf_in_p) v(rf_in_n) v(rf_out_p) v(rf_out_n)",
@@ -272,14 +261,17 @@ def model_deck(run, osdi, parameters, trim_code, points, settings, title):
         'echo "trim code $&trim"',
     ]
     for index, setting in enumerate(settings):
-        lines += [f"alter vsign_i dc={run.vdd_dig * setting.sign_i:.6g}",
-                  f"alter vsign_q dc={run.vdd_dig * setting.sign_q:.6g}"]
+        lines += [f"alter vsign_i dc={vdd_dig * setting.sign_i:.6g}", f"alter vsign_q dc={vdd_dig * setting.sign_q:.6g}"]
         for path, code in (("i", setting.code_i), ("q", setting.code_q)):
-            lines += levels(f"code_{path}", code, run.vdd_dig)
+            lines += levels(f"code_{path}", code, vdd_dig)
         lines += [ac_line(points), *complex_lets("h", "(v(rf_out_p)-v(rf_out_n))/(v(rf_in_p)-v(rf_in_n))"),
-                  *write_lines(f"{title.split()[0]}_{index}.txt", ["h_re", "h_im"]), "destroy all"]
+                  *write_lines(f"{name}_{index}.txt", ["h_re", "h_im"]), "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def read_model_states(folder, name):
+    return np.array([read_complex(folder / f"{name}_{index}.txt", ["h"])["h"] for index in range(len(steering.table()))])
 
 
 def read_model_trim(text):
@@ -290,12 +282,11 @@ def read_model_trim(text):
 
 
 def model_sweep(run, osdi, parameters, trim_code, points, name):
-    settings = steering.table()
     before = cpu_seconds()
-    text = run.simulate(name, model_deck(run, osdi, parameters, trim_code, points, settings, f"{name} sweep of the model"))
+    deck = model_deck(osdi, parameters, trim_code, points, float(os.environ["SIGNOFF_VDD"]), run.vdd_dig, name)
+    text = run.simulate(name, deck)
     spent = cpu_seconds() - before
-    responses = np.array([read_complex(run.folder / f"{name}_{index}.txt", ["h"])["h"] for index in range(len(settings))])
-    return responses, read_model_trim(text), spent
+    return read_model_states(run.folder, name), read_model_trim(text), spent
 
 
 def model_parameter_names():

@@ -68,18 +68,17 @@ def fit_tank(frequency, impedance):
 
 # replica
 
-def fit_replica(codes, capacitance, resistance, current_resistor, current_capacitor):
-    """Replica capacitance as a straight line in the code, with the string resistance and the pump's current ratio."""
+def fit_replica(codes, capacitance, resistance):
+    """Replica capacitance as a straight line in the code, with the string resistance."""
     codes, capacitance = _finite(codes, "codes"), _finite(capacitance, "replica capacitance")
     if codes.size != capacitance.size or codes.size < 2:
         raise ValueError("the replica needs a capacitance at two codes or more")
-    if resistance <= 0 or current_resistor <= 0 or current_capacitor <= 0:
-        raise ValueError("replica resistance and pump currents must be positive")
+    if resistance <= 0:
+        raise ValueError("the replica resistance must be positive")
     unit, base = np.polyfit(codes, capacitance, 1)
     if unit <= 0:
         raise ValueError("the replica capacitance does not grow with the code")
-    return {"r_replica": float(resistance), "c_replica": float(base), "c_replica_unit": float(unit),
-            "current_ratio": float(current_capacitor / current_resistor)}
+    return {"r_replica": float(resistance), "c_replica": float(base), "c_replica_unit": float(unit)}
 
 
 def charge_ratio(parameters, code, ramp, resistor, period):

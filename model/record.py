@@ -14,53 +14,18 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from shuvm import steering, vector  # noqa: E402
+from shuvm import vector  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
-from model import model_parameter_names  # noqa: E402
+import model  # noqa: E402
 
-START, STOP, POINTS = 5.0e9, 6.5e9, 61
+POINTS = (61, 5.0e9, 6.5e9)
 CODES = 32
-
-
-def deck(osdi, parameters, trim, vdd, folder):
-    names = " ".join(f"{name}={value:.10g}" for name, value in parameters.items())
-    lines = [
-        f"* model record at trim code {trim}",
-        f".model shuvm_fit shuvm_model {names} trim_code={trim}",
-        "nmacro rf_in_p rf_in_n rf_out_p rf_out_n vdd 0 ibias en sign_i sign_q",
-        "+ code_i4 code_i3 code_i2 code_i1 code_i0 code_q4 code_q3 code_q2 code_q1 code_q0 shuvm_fit",
-        f"vdd vdd 0 dc {vdd}",
-        "iref 0 ibias dc 50u",
-        "vrf_p src_p 0 dc 0 ac 0.5",
-        "vrf_n src_n 0 dc 0 ac 0.5 180",
-        "rrf_p src_p rf_in_p 50",
-        "rrf_n src_n rf_in_n 50",
-        f"ven en 0 dc {vdd}",
-    ]
-    pins = ["sign_i", "sign_q", *(f"code_{path}{bit}" for path in "iq" for bit in range(4, -1, -1))]
-    lines += [f"v{name} {name} 0 dc 0" for name in pins]
-    lines += [".control", f"pre_osdi {osdi}", "set wr_vecnames", "set wr_singlescale"]
-    for index, setting in enumerate(steering.table()):
-        lines += [f"alter vsign_i dc={vdd * setting.sign_i}", f"alter vsign_q dc={vdd * setting.sign_q}"]
-        for path, code in (("i", setting.code_i), ("q", setting.code_q)):
-            lines += [f"alter vcode_{path}{bit} dc={vdd * (code >> bit & 1)}" for bit in range(4, -1, -1)]
-        lines += [f"ac lin {POINTS} {START} {STOP}", "let h = (v(rf_out_p)-v(rf_out_n))/(v(rf_in_p)-v(rf_in_n))",
-                  "let h_re = real(h)", "let h_im = imag(h)", f"wrdata {folder}/state_{index}.txt h_re h_im", "destroy all"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def read_state(path):
-    table = np.loadtxt(path, skiprows=1)
-    if table.shape != (POINTS, 3) or not np.all(np.isfinite(table)):
-        raise ValueError(f"{path} is not {POINTS} rows of frequency, real and imaginary part")
-    return table[:, 1] + 1j * table[:, 2]
 
 
 def record(run_folder, folder):
     parameters = json.loads((run_folder / "model_parameters.json").read_text())
-    unknown = sorted(set(parameters) - model_parameter_names())
+    unknown = sorted(set(parameters) - model.model_parameter_names())
     if unknown:
         raise ValueError(f"{run_folder} holds {unknown[0]}, which model/shuvm.va does not declare")
     folder.mkdir(parents=True, exist_ok=True)
@@ -68,15 +33,17 @@ def record(run_folder, folder):
     subprocess.run(["openvaf", "--target_cpu", "generic", str(ROOT / "model/shuvm.va"), "-o", str(osdi)], check=True,
                    capture_output=True)
     vdd = float(os.environ.get("RECORD_VDD", "1.2"))
-    frequency = np.linspace(START, STOP, POINTS)
-    table = np.zeros((CODES, POINTS))
+    frequency = model.frequencies(POINTS)
+    centre = int(np.argmin(np.abs(frequency - 5.8e9)))
+    table = np.zeros((CODES, frequency.size))
     for trim in range(CODES):
-        (folder / "record.sp").write_text(deck(osdi, parameters, trim, vdd, folder))
+        (folder / "record.sp").write_text(model.model_deck(osdi, parameters, trim, POINTS, vdd, vdd, "record"))
         done = subprocess.run(["ngspice", "-b", "record.sp"], cwd=folder, capture_output=True, text=True)
         if done.returncode != 0 or "rror" in done.stdout + done.stderr:
             raise RuntimeError(f"ngspice failed at trim code {trim}: {(done.stdout + done.stderr)[-400:]}")
-        responses = np.array([read_state(folder / f"state_{index}.txt") for index in range(len(steering.table()))])
-        table[trim] = [vector.rms_phase_error_deg(responses[:, point]) for point in range(POINTS)]
+        responses = model.read_model_states(folder, "record")
+        model.check_mirror(parameters, trim, responses[:, centre])
+        table[trim] = [vector.rms_phase_error_deg(responses[:, point]) for point in range(frequency.size)]
     return frequency, table
 
 

@@ -82,8 +82,6 @@ module shuvm_model(rf_in_p, rf_in_n, rf_out_p, rf_out_n, vdd, vss, ibias, en, si
     parameter real r_replica = 15e3 from (0:inf);
     parameter real c_replica = 1.4e-12 from (0:inf);
     parameter real c_replica_unit = 3e-14 from (0:inf);
-    // the pump's current ratio is reported only, as the charge ratio holds its effect
-    parameter real current_ratio = 1 from (0:inf);
     parameter real charge_ratio = 1 from (0:inf);
     parameter real period = 25e-9 from (0:inf);
     // a code of 0 to 31 here holds the bank there, as the benches need to compare at one code

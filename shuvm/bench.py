@@ -216,6 +216,9 @@ def ac_deck(run, points, band=None):
     centre = int(np.argmin(np.abs(frequencies - FREQUENCY)))
     if abs(frequencies[centre] - FREQUENCY) > 1e3:
         raise BenchError(f"the band {band} does not hold {FREQUENCY:g} Hz")
+    # ngspice takes a vector of one or two points as a scalar and refuses an index into it
+    if count == 2:
+        raise BenchError("a band needs one point or three or more")
     lines = frame(run, "shuvm ac sweep with the logic held", HOLD)
     lines += state_pins(steering.setting(0), run.vdd_dig)
     lines += held_inputs(run.vdd_dig)
@@ -238,10 +241,7 @@ def ac_deck(run, points, band=None):
             "let gq = (v(xdut.gq_p)-v(xdut.gq_n))/(v(rf_in_p)-v(rf_in_n))",
         ]
         for step in range(count):
-            # ngspice takes a vector of one or two points as a scalar and refuses an index into it
-            at = f"[{step}]" if count > 2 else ""
-            if count == 2:
-                raise BenchError("a band needs one point or three or more")
+            at = f"[{step}]" if count > 1 else ""
             lines += [f"let hr = real(h{at})", f"let hi = imag(h{at})", f"let ir = real(gi{at})",
                       f"let ii = imag(gi{at})", f"let qr = real(gq{at})", f"let qi = imag(gq{at})"]
             if step == centre:

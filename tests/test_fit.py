@@ -52,14 +52,14 @@ def test_tank_refuses_a_gap():
 
 def replica(unit=2.4e-14):
     codes = np.arange(fit.CODES)
-    return fit.fit_replica(codes, 1.3e-12 + unit * codes, 15e3, 20e-6, 19e-6)
+    return fit.fit_replica(codes, 1.3e-12 + unit * codes, 15e3)
 
 
-def test_replica_line_and_current_ratio():
+def test_replica_line():
     parameters = replica()
     assert parameters["c_replica"] == pytest.approx(1.3e-12)
     assert parameters["c_replica_unit"] == pytest.approx(2.4e-14)
-    assert parameters["current_ratio"] == pytest.approx(0.95)
+    assert parameters["r_replica"] == 15e3
 
 
 def test_replica_refuses_a_falling_line():
