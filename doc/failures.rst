@@ -188,8 +188,9 @@ Summing node loading not linear in the code
 Threshold of the replica alone
    The replica's resistance and capacitance alone put the search's stop at code 15 at tt, where the loop stops at
    13. The charge pump's switch and mirror deliver 0.967 of I T in one window. The model bench now runs one trial
-   of the pump, replica and comparator in a transient and takes the charge delivered from it, and the model's
-   codes are 13, 3, 3 and 25 against the transistors' 13, 3, 2 and 26 (tt, ss_cold, ss_hot, ff_cold).
+   of the pump, replica and comparator in a transient and takes the charge delivered from it. In the CI run of
+   commit 87aa3ec the model's codes are 13, 3, 3 and 25 against the transistors' 13, 3, 3 and 26 (tt, ss_cold,
+   ss_hot, ff_cold). At ff_cold the model's threshold lies 0.06 LSB below the step that the transistors took.
 
 Compiled model that bound its nodes wrongly
    With the trim and cal_done pins as outputs of the Verilog-A module, the compiled model gave every state the
