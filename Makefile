@@ -27,7 +27,7 @@ build/model/shuvm.osdi: model/shuvm.va
 # rms phase error of the model from 5 to 6.5 GHz at every trim code, on the parameters of a model bench run at tt
 model-record: setup model
 	signoff sim signoff/shuvm.toml model --corner tt --samples 0 --out build/record/signoff
-	python3 model/record.py build/record/signoff/spec/model/tt
+	python3 model/record.py build/record/signoff/spec/model/tt --name "a make model-record run"
 
 logic: setup
 	signoff sim signoff/shuvm.toml logic

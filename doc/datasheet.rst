@@ -78,9 +78,9 @@ Ports
      - out
      - the capacitor bank code, for a second receive channel that shares the calibration
 
-Digital inputs switch between vss and vdd. The state of angle k x 11.25 degrees takes code_i = round(31 |cos|),
-code_q = round(31 |sin|), and a sign bit wherever the rounded component is negative; Q leads I by 90 degrees.
-`shuvm/steering.py` holds the table.
+Digital inputs switch between vss and vdd. The state of angle k x 11.25 degrees takes code_i = round(31 abs(cos)),
+code_q = round(31 abs(sin)), and a sign bit wherever the rounded component is negative; Q leads I by 90 degrees.
+``shuvm/steering.py`` holds the table.
 
 Operating conditions
 --------------------
@@ -174,8 +174,10 @@ from a 5.8 GHz radar receive channel on SG13G2 and from the corners and mismatch
 Electrical characteristics
 --------------------------
 
-All figures are at 5.8 GHz from the signoff run named in the table's first line, with the VGA core simulated
-from its drawn layout with extracted capacitance and every other block from its schematic. Typical is the nominal
+Every figure in this section and the next comes from the signoff run inside the CI run of commit 87aa3ec on a
+clean clone, at 5.8 GHz unless a frequency is given. The VGA core is simulated from its drawn layout with
+extracted capacitance and every other block from its schematic (extracted core in the table). Compression is
+measured with the extracted core as well, though the specification asks only for the schematic. Typical is the nominal
 tt run. Minimum and maximum are over tt, ss_cold, ss_hot and ff_cold and over the six fixed-seed mismatch samples
 at each corner that the row names. A figure after trim is taken at the code that the search found in the same
 run, and a figure before trim at the reset code 16.
@@ -188,16 +190,19 @@ rounding alone) and costs 2.6 degrees RMS at full scale 7.
 
 .. figure:: datasheet_states.png
 
-   The 32 states after trim at tt and at the corner with the largest RMS phase error, gain as radius.
+   The 32 states after trim at tt and at ss_cold, the corner with the largest RMS phase error, with the linear
+   gain as radius. CI run of commit 87aa3ec, top bench, extracted core.
 
 .. figure:: datasheet_vga.png
 
-   Gain and phase of the I VGA over its code with the Q VGA at code 0, at three corners.
+   Gain and phase of the I VGA over its code with the Q VGA at code 0, after trim, at three corners. CI run of
+   commit 87aa3ec, vga bench, extracted core.
 
 .. figure:: datasheet_trim.png
 
-   Q over I at the VGA gates at 5.8 GHz over the trim code: the filter and switch block runs of the model bench
-   (points) and the fitted model (lines).
+   Q over I at the VGA gates at 5.8 GHz over the trim code, the balance before trim at the reset code 16 and
+   after it at the found code: the filter and switch block runs of the model bench (points, schematic) and the
+   fitted model (lines). CI run of commit 87aa3ec, model bench.
 
 Calibration
 -----------
@@ -211,7 +216,159 @@ period, and the half step that each filter capacitor holds beyond the replica ma
 code. Five bits take 20 periods, 0.5 us at 40 MHz. Then cal_done rises and the charge pump and comparator are
 powered down.
 
+rst_n must stay low for at least 100 ns after power-up, because the replica's resistor node must settle before the
+first strobe. In the tt run below rst_n rises at 100 ns, when that node is at 0.301 V. It is at 0.317 V at the
+first strobe (227 ns) and within 0.5 mV of that at the four later ones, and cal_done rises at 664 ns with code 13.
+The search found codes 13, 3, 3 and 26 at tt, ss_cold, ss_hot and ff_cold.
+
 .. figure:: datasheet_calibration.png
 
    Calibration transient at tt: the replica's resistor and capacitor nodes, and the charge, strobe, comparator
-   and cal_done lines.
+   and cal_done lines. CI run of commit 87aa3ec, top bench, schematic with the search co-simulated in Icarus.
+
+Behavioural model
+-----------------
+
+``model/shuvm.va`` is a Verilog-A model of the whole modulator with the macro's RF, supply and control pins, compiled
+by OpenVAF into an OSDI library (``make model``). It holds the input coupling, the RC-CR filter with its bank code and
+the lag of the bank switches, the quadrant switches and their coupling into the VGA gates, each VGA's
+transconductance as a + j omega b with a and b polynomials in code/31, the summing node and the centre-tapped tank.
+The trim code is what the search would find: the largest code whose replica capacitance lies below the charge
+ratio times the clock period over the replica resistance. The model has no logic pins. The trim code is an
+operating-point variable, and a parameter can hold it at a given code. Logic pins left the OSDI model's outputs
+wrongly bound in ngspice (``doc/failures.rst``).
+
+The model bench fits the parameters at each corner from block runs at that corner (``model/fit.py``, schematic
+blocks, each loaded by the next stage):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Block run
+     - Parameters
+   * - filter and switches
+     - pin admittance, I, Q and the VGA gate voltages over the 32 trim codes with the switches straight, and at codes
+       0, 16 and 31 inverted, for the filter's resistors, capacitors, bank unit, switch lag and gate coupling
+   * - each VGA
+     - gain from its gates to the summing node and the summing node's impedance over its 32 codes, for the
+       polynomials and the summing node's own admittance
+   * - tank
+     - differential impedance, for the winding's inductance, resistance and capacitance
+   * - replica
+     - resistance of the string, capacitance over the code, and the ramp and resistor voltages of one trial, for
+       the trim code
+
+It then runs the calibration and the 32 states in transistors and in the model, and compares them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - CI run of commit 87aa3ec
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - trim code, transistors / model
+     - 13 / 13
+     - 3 / 3
+     - 3 / 3
+     - 26 / 25
+   * - RMS phase error, transistors (deg)
+     - 0.497
+     - 0.930
+     - 0.874
+     - 0.579
+   * - RMS phase error, model (deg)
+     - 0.534
+     - 1.177
+     - 1.178
+     - 0.447
+   * - model against transistors at the transistors' code (deg)
+     - 0.038
+     - 0.247
+     - 0.304
+     - 0.132
+   * - worst RMS phase error from 5.725 to 5.875 GHz, model / transistors (deg)
+     - 1.45 / 1.25
+     - 2.16 / 1.91
+     - 2.25 / 1.94
+     - 1.12 / 1.11
+   * - CPU time of the 32-state sweep, transistors over model
+     - 2097
+     - 1779
+     - 1611
+     - 1864
+
+At ff_cold the model's threshold lies 0.06 LSB below the step to code 26, which the transistors' search took. The
+model agreement row (at most 1.5 degrees) compares the model at the transistors' own code. The RMS phase error of
+the model at its own code is held to the main row's 7 degrees by a project row, which a planted fault in the
+filter's high-pass resistor fails.
+
+.. figure:: datasheet_frequency.png
+
+   RMS phase error of the 32 states from 5.725 to 5.875 GHz after trim, transistors (points) and model (lines),
+   at three corners. CI run of commit 87aa3ec, model bench, schematic with the VGA core extracted.
+
+``make model-record`` runs the model bench at tt and then the model alone at every trim code from 5 to 6.5 GHz,
+which takes too long for CI.
+
+.. figure:: model_record.png
+
+   RMS phase error of the model over the 32 states against frequency and trim code at tt, from the parameters
+   fitted in the CI run of commit 87aa3ec (``doc/model_record.csv``). The lowest is 0.39 degrees at code 13 and
+   5.775 GHz.
+
+Calibration logic
+-----------------
+
+``rtl/cal_search.sv`` is the binary search with its reset synchroniser. Its self-checking testbench
+(``tb/cal_search_tb.sv``) models the replica as an ideal ramp against a threshold. For a balance at every code,
+0.01 LSB either side of each half code, a second reset after 1 to 47 clock edges of a search, and releases of
+rst_n a few picoseconds either side of each clock edge, it checks the found code, the period in which cal_done
+rises, five charge pulses and five strobes, and that the code and the phase lines hold after cal_done. The reset test (``tb/cal_search_reset_tb.sv``) checks that no output is unknown after reset, with the
+comparator unknown at power-up, floating once powered down, and unknown again at a reset in the middle of a
+search. Both run in Icarus Verilog.
+
+``flow/run.py`` takes the search through the stock OpenROAD flow on ihp-sg13g2 at a 25 ns clock with the
+comparator's input constrained to the falling edge, and times the routed result at the slow and fast corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - CI run of commit 87aa3ec
+     - Result
+     - Limit
+   * - testbench failures
+     - 0
+     - 0
+   * - outputs unknown after reset
+     - 0
+     - 0
+   * - setup slack, slow / fast corner
+     - 7.27 / 7.94 ns
+     - at least 0
+   * - hold slack, slow / fast corner
+     - 0.64 / 0.21 ns
+     - at least 0
+   * - routing and design-rule violations
+     - 0
+     - 0
+   * - design area, utilisation
+     - 1963 um2, 45 %
+     -
+
+Layout
+------
+
+The VGA core and its summing node are the one drawn block (``layout/vga_core.py``). The four CS devices form one
+common-centroid group, the output and dump units of each leg are interleaved so that every binary group is
+centred on the array, dummies close the array ends, and out_p and out_n are a mirrored pair on Metal5. The core
+is clean in the kit's DRC deck and in LVS, and its area is 7707 um2 (CI run of commit 87aa3ec,
+``signoff/vga_core.toml``).
+
+.. figure:: vga_core_layout.png
+
+   The drawn VGA core, plotted by ``layout/plot.py`` from the GDS that ``make gds`` writes.

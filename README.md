@@ -29,41 +29,52 @@ move with the code.
 
 ## Results
 
-All figures are from `signoff run signoff/shuvm.toml` inside `.ci/run` on a clean clone of commit 44c058e on
+All figures are from `signoff run signoff/shuvm.toml` inside `.ci/run` on a clean clone of commit 87aa3ec on
 2026-12-23, which also wrote `build/signoff/shuvm/spec/table.md`. The VGA core is simulated from its drawn layout
 with extracted capacitance, and every other block from its schematic; signoff's own table calls such a run
 schematic, because not every block is drawn. The tt column is the nominal run, the corner column the worst of tt,
 ss_cold, ss_hot and ff_cold, and the mismatch column the worst of six fixed seeds at each corner the row names.
-Every figure after the search is after trim.
+Every figure after the search is after trim. `doc/datasheet.rst` gives the same run as a datasheet. Its table and
+plots are written by `python3 doc/figures.py build/signoff/shuvm "CI run of commit X"` from a signoff folder, and
+`doc/model_record.csv` and its plot by `model/record.py`.
 
 | row | limit | tt | worst corner | worst mismatch sample | netlist |
 |---|---|---|---|---|---|
 | function (32 states placed after calibration) | at least 32 | 32 | 32 at every corner | | extracted core |
-| RMS phase error, 32 states | at most 7 deg | 0.50 | 0.98 (ss_cold) | 1.35 (ss_hot) | extracted core |
+| RMS phase error, 32 states | at most 7 deg | 0.50 | 0.93 (ss_cold) | 1.35 (ss_hot) | extracted core |
 | RMS gain error, 32 states | at most 0.8 dB | 0.48 | 0.49 (ss_hot) | 0.49 (ss_hot) | extracted core |
 | VGA phase variation over 20 dB | at most 6 deg | 1.51 | 2.43 (ss_hot) | | extracted core |
-| peak gain, pins to mixer input | at least -2 dB | 2.49 | 0.37 (ss_hot) | -0.30 (ss_hot) | extracted core |
+| peak gain, pins to mixer input | at least -2 dB | 2.49 | 0.34 (ss_hot) | -0.30 (ss_hot) | extracted core |
 | gain range | at least 20 dB | 28.9 | 28.8 (ss_hot) | | extracted core |
-| I/Q imbalance after trim | at most 0.5 dB | 0.0005 | 0.064 (ss_cold) | 0.17 (ss_hot) | extracted core |
+| I/Q imbalance after trim | at most 0.5 dB | 0.0005 | 0.096 (ss_hot) | 0.19 (ss_cold) | extracted core |
 | I/Q imbalance before trim, reported | no limit | 0.39 | 1.90 (ss_hot) | | extracted core |
 | quadrature error, untrimmed | at most 4 deg | 0.06 | 0.67 (ss_cold) | 1.56 (ss_hot) | extracted core |
 | input 1 dB compression at peak gain | at least -15 dBm | +6.2 | tt only | | extracted core |
 | supply current, calibration idle | at most 24 mA | 10.0 | tt only | | extracted core |
-| trim residual against the balance code (project row) | at most 1 LSB | 0.004 | 0.43 (ss_cold) | 1.30 (ff_cold), missed | extracted core |
+| model against transistors, RMS phase error | at most 1.5 deg | 0.04 | 0.30 (ss_hot) | | model and extracted core |
+| RMS phase error of the model at its own code (project row) | at most 7 deg | 0.53 | 1.18 (ss_hot) | | model |
+| worst RMS phase error from 5.725 to 5.875 GHz (stretch) | at most 3 deg at tt | 1.45 | tt only | | model |
+| logic testbench failures | 0 | 0 | | | RTL |
+| outputs unknown after reset | 0 | 0 | | | RTL |
+| setup slack of the routed logic, slow and fast corners | at least 0 | +7.27 ns | | | routed logic |
+| hold slack of the routed logic, slow and fast corners | at least 0 | +0.21 ns | | | routed logic |
+| routing and design-rule violations | 0 | 0 | | | routed logic |
+| trim residual against the balance code (project row) | at most 1 LSB | 0.003 | 0.64 (ss_hot) | 1.30 (ff_cold), missed | extracted core |
 
-The trim residual misses its own row in 3 of 24 samples, though the trimmed imbalance stays within 0.17 dB. It
-stands in `signoff/pending` with its three recorded attempts. The rows on the Verilog-A model, the logic bench and
-the logic's flow are not measured yet, because those parts are not built. The run therefore ends in
-`SIGNOFF OPEN`. `signoff run signoff/vga_core.toml` ends in `SIGNOFF PASS`: DRC, LVS, extraction, the phase
-variation row at four corners (2.61 degrees worst, ss_hot, on its own bench) and the planted layout fault. The
+The run ends in `SIGNOFF OPEN`. The one open row is the trim residual, which misses in 4 of 24 samples, though the
+trimmed imbalance stays within 0.19 dB. It stands in `signoff/pending` with its best figure and four recorded
+attempts (`doc/attempts/`). `signoff run signoff/vga_core.toml` ends in `SIGNOFF PASS`: DRC, LVS, extraction, the
+phase variation row at four corners (2.61 degrees worst, ss_hot, on its own bench) and the planted layout fault.
+The three planted faults of `signoff/shuvm.toml` are caught, by the gain range, logic bench and model rows. The
 smallest CS or CG drain margin over saturation is 0.114 V at ss_cold nominal and 0.074 V in the worst mismatch
 sample at ss_hot.
 
-The search found codes 13, 2, 2 and 26 at tt, ss_cold, ss_hot and ff_cold, where the filter's I and Q balance at
+The search found codes 13, 3, 3 and 26 at tt, ss_cold, ss_hot and ff_cold, where the filter's I and Q balance at
 codes 13.00, 2.43, 2.36 and 26.43. Over the mismatch samples of the top bench the output I/Q gain ratio (full-scale
-I state against full-scale Q state) lies within -0.28 and +0.15 dB. The mean phase error of the four mid-quadrant
-states is +0.29 degrees at tt and at most +1.28 degrees (ss_cold), and the diagonal states are 1.4 to 1.6 dB below
-the axis states because of the output conductance of the units that are on.
+I state against full-scale Q state) lies within -0.28 and +0.08 dB. The mean phase error of the four mid-quadrant
+states is +0.29 degrees at tt and at most +1.19 degrees over the nominal corners (ss_cold), and the diagonal states
+are 1.4 to 1.6 dB below the axis states because of the output conductance of the units that are on. The model's
+search ends at code 25 at ff_cold, where its threshold lies 0.06 LSB below the step that the transistors took.
 
 ## Getting started
 
@@ -95,7 +106,7 @@ Both set up a virtual environment in `.venv` first. `.ci/run` installs what is m
 | sign_i, sign_q | in | quadrant bits, high inverts the path |
 | code_i[4:0], code_q[4:0] | in | VGA codes, 0 steers all current to the supply |
 | clk_ref | in | calibration reference clock, 40 MHz |
-| rst_n | in | low holds the calibration at code 16; the search starts when it rises |
+| rst_n | in | low holds the calibration at code 16; the search starts on the second rising edge of clk_ref after it rises |
 | cal_done | out | high once the search has finished and the calibration circuit is off |
 | trim[4:0] | out | the capacitor bank code, for a second channel sharing the calibration |
 
@@ -110,7 +121,9 @@ degrees. The law lives in `shuvm/steering.py`.
 The replica is a string of 150 copies of the filter's resistor unit and five copies of the filter's fixed
 capacitor and bank units, plus a 118 fF scale capacitor. Each filter capacitor also holds half an LSB that the
 replica lacks, so the search, which keeps the largest code whose replica RC is below the clock period, lands on
-the filter's nearest code. A trial takes four clock periods.
+the filter's nearest code at tt. The replica does not track the filter exactly over the corners: the search ends
+about 0.6 LSB above the balance code at ss_cold and ss_hot and 0.4 LSB below it at ff_cold. A trial takes four
+clock periods.
 
 | phase | action |
 |---|---|
@@ -121,11 +134,11 @@ the filter's nearest code. A trial takes four clock periods.
 
 The rising edge that ends phase 3 keeps the trial bit if the ramp ended above the resistor voltage, and sets the
 next one. rst_n is released through a two-flop synchroniser, so the search starts on the second rising edge of
-clk_ref after rst_n rises. rst_n must stay low for at least 100 ns after power-up, because the replica's resistor
-node must settle before the first strobe. In the tt calibration deck of commit e415ee3, rerun with the 4/2 um charge pump
-units of this design and its waveform written out, that node is at 0.301 V at 100 ns and at its final 0.316 V by
-the first strobe at 176 ns. Five bits take 20 periods (0.5 us at 40 MHz). Then cal_done rises and cal_en falls, which turns off the
-charge pump and the comparator.
+clk_ref after rst_n rises. rst_n must stay low for at least 100 ns after power-up, because the replica's
+resistor node must settle before the first strobe. In the tt calibration transient of the top bench (CI run of commit 87aa3ec) rst_n rises at 100 ns,
+when that node is at 0.301 V. It is at 0.317 V at the first strobe (227 ns) and within 0.5 mV of that at the later
+ones, and cal_done rises at 664 ns. Five bits take 20 periods (0.5 us at 40 MHz). Then cal_done rises and cal_en
+falls, which turns off the charge pump and the comparator.
 
 ## Blocks
 
@@ -148,18 +161,22 @@ charge pump and the comparator.
 
 | bench | runs | time of one run at tt |
 |---|---|---|
-| top (`benches/top.py`) | calibration transient through d_cosim, then AC at 5.8 GHz of the 32 states at the found code | 2.6 min |
-| iq (`benches/iq.py`) | the same calibration, then I and Q at the VGA gates at the reset code and the codes around the found one | 1.8 min |
-| vga (`benches/vga.py`) | the same calibration, then AC at 5.8 GHz of each VGA over its 32 codes, then the operating-point headroom | 4.0 min |
-| p1db (`benches/p1db.sp`) | transient at peak gain with the input stepped from -30 to +8 dBm | 3.0 min |
-| supply (`benches/supply.sp`) | calibration transient, average vdd current once cal_done is high | 1.2 min |
-| vga_core (`benches/vga_core.sp`, in `signoff/vga_core.toml`) | the extracted core with its bias, tank and mixer load, AC over both VGAs' codes | 0.9 min |
+| top (`benches/top.py`) | calibration transient through d_cosim, then AC at 5.8 GHz of the 32 states at the found code | 1.9 min |
+| iq (`benches/iq.py`) | the same calibration, then I and Q at the VGA gates at the reset code and the codes around the found one | 1.2 min |
+| vga (`benches/vga.py`) | the same calibration, then AC at 5.8 GHz of each VGA over its 32 codes, then the operating-point headroom | 2.9 min |
+| p1db (`benches/p1db.sp`) | transient at peak gain with the input stepped from -30 to +8 dBm | 2.6 min |
+| supply (`benches/supply.sp`) | calibration transient, average vdd current once cal_done is high | 1.0 min |
+| model (`benches/model.py`) | block runs and the fit, the compiled model against the fit, the calibration and the 32 states from 5.725 to 5.875 GHz in transistors and in the model | 3.2 min |
+| logic (`benches/logic.py`) | the testbench and the reset test of the search in Icarus | under 2 s |
+| flow (`flow/run.py`) | the search through the stock OpenROAD flow, then timing at the slow and fast corners | 0.8 min |
+| vga_core (`benches/vga_core.sp`, in `signoff/vga_core.toml`) | the extracted core with its bias, tank and mixer load, AC over both VGAs' codes | 0.6 min |
 
-The times are wall-clock times of single runs in the CI run above, with eight runs sharing eight cores. That
-whole `.ci/run` took 23.6 minutes. The spec check of `signoff/shuvm.toml` took 17.7 minutes: top at four corners
-and six mismatch samples at tt and ss_hot, iq at four corners with six samples at each, vga at four corners and six
-samples at ss_hot, p1db and supply at tt. The planted fault's rerun of the vga bench at every corner took 4.4
-minutes, and `signoff/vga_core.toml` one minute.
+The times are wall-clock times of single runs in the CI run above, from the first and last file of each run
+folder, with eight runs sharing eight cores. That whole `.ci/run` took 23.3 minutes. The spec check of
+`signoff/shuvm.toml` took 15.6 minutes: top at four corners and six mismatch samples at tt and ss_hot, iq at four
+corners with six samples at each, vga at four corners and six samples at ss_hot, model at four corners, p1db and
+supply at tt, and logic and flow once. The three planted faults took 6.5 minutes (the vga and model benches at
+every corner and the logic bench), and `signoff/vga_core.toml` under one minute.
 
 The search logic is an instance inside the macro, and each deck supplies its subcircuit `cal_logic`. The
 calibration transients of the top, iq, vga and supply benches take the co-simulated search from
@@ -188,6 +205,6 @@ The crossings of the specification's ranges (`make crossings`, outside CI) are r
 
 ## Open items
 
-Every row not yet met and every part not yet built stands in `signoff/pending` with its reason. The Verilog-A
-model, the logic bench and the logic's flow come next. Design failures met so far are in `doc/failures.rst`, which
+Every row not yet met stands in `signoff/pending` with its reason. Only the trim residual is left, with its best
+figure and four recorded attempts (`doc/attempts/`). Design failures met so far are in `doc/failures.rst`, which
 ends with the known limits on which no row fails, and the reviews of the plan are in `doc/design_review.rst`.
