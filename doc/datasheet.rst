@@ -184,6 +184,9 @@ run, and a figure before trim at the reset code 16.
 
 .. include:: datasheet_table.rst
 
+The trim residual misses its project row in 4 of 24 mismatch samples, the worst 1.30 LSB at ff_cold, though the
+imbalance after trim stays within 0.19 dB. Five attempts to close it are recorded in ``doc/attempts/``.
+
 The states are placed within one step of their angle and 3 dB of the mean gain at every corner. Rounding the
 codes of a smaller full scale keeps the phase to about 6 dB of back-off (full scale 15, 0.35 degrees RMS from
 rounding alone) and costs 2.6 degrees RMS at full scale 7.

@@ -81,8 +81,15 @@ Trim residual over mismatch
    one side of the balance code to the other with the nominal codes at ss_cold and ss_hot, so the spread is set
    by the filter's own mismatch (balance code sigma 0.42 to 0.47 LSB) and the replica and pump's (0.33 to
    0.51 LSB), which are anti-correlated, and by the systematic
-   residual of about +0.6 LSB at the slow corners and -0.4 LSB at ff_cold. A filter resistor of four times the
-   area would halve the first part, and is not tried here.
+   residual of about +0.6 LSB at the slow corners and -0.4 LSB at ff_cold.
+
+   A fifth attempt gave the filter resistor units four times the area (w=7.62u l=2.66u, with the same unit in
+   the replica, 148 string units and a 137 fF scale capacitor), on the tree of commit 87aa3ec. The balance-code
+   sigma fell by a third and the nominal runs landed on their nearest codes, but 4 of 24 samples still ended
+   above 1 LSB, the worst 1.77 LSB at ff_cold sample 3, so the change was undone. What is left is the replica
+   threshold's own spread from the pump and comparator (``doc/attempts/trim_residual_5_filter_resistor.rst``).
+   The kit's rppd mismatch factor has a mean of 1 sigma, not 0, so the samples' balance codes average 0.4 to 0.5
+   LSB below the nominal one.
 
 Slow start of a wider charge pump
    With the 8/4 um units the mirror's gate node carries four times the gate area, and the replica's resistor

@@ -62,7 +62,7 @@ plots are written by `python3 doc/figures.py build/signoff/shuvm "CI run of comm
 | trim residual against the balance code (project row) | at most 1 LSB | 0.003 | 0.64 (ss_hot) | 1.30 (ff_cold), missed | extracted core |
 
 The run ends in `SIGNOFF OPEN`. The one open row is the trim residual, which misses in 4 of 24 samples, though the
-trimmed imbalance stays within 0.19 dB. It stands in `signoff/pending` with its best figure and four recorded
+trimmed imbalance stays within 0.19 dB. It stands in `signoff/pending` with its best figure and five recorded
 attempts (`doc/attempts/`). `signoff run signoff/vga_core.toml` ends in `SIGNOFF PASS`: DRC, LVS, extraction, the
 phase variation row at four corners (2.61 degrees worst, ss_hot, on its own bench) and the planted layout fault.
 The three planted faults of `signoff/shuvm.toml` are caught, by the gain range, logic bench and model rows. The
@@ -206,5 +206,5 @@ The crossings of the specification's ranges (`make crossings`, outside CI) are r
 ## Open items
 
 Every row not yet met stands in `signoff/pending` with its reason. Only the trim residual is left, with its best
-figure and four recorded attempts (`doc/attempts/`). Design failures met so far are in `doc/failures.rst`, which
+figure and five recorded attempts (`doc/attempts/`). Design failures met so far are in `doc/failures.rst`, which
 ends with the known limits on which no row fails, and the reviews of the plan are in `doc/design_review.rst`.
