@@ -203,9 +203,9 @@ rounding alone) and costs 2.6 degrees RMS at full scale 7.
 
 .. figure:: datasheet_trim.png
 
-   Q over I at the VGA gates at 5.8 GHz over the trim code, the balance before trim at the reset code 16 and
-   after it at the found code: the filter and switch block runs of the model bench (points, schematic) and the
-   fitted model (lines). CI run of commit 87aa3ec, model bench.
+   Q over I at the VGA gates at 5.8 GHz over the trim code, from the filter and switch block runs of the model
+   bench (points, schematic) and the fitted model (lines). The reset code 16 gives the imbalance before trim and
+   the found code the one after. CI run of commit 87aa3ec, model bench.
 
 Calibration
 -----------
@@ -222,7 +222,7 @@ powered down.
 rst_n must stay low for at least 100 ns after power-up, because the replica's resistor node must settle before the
 first strobe. In the tt run below rst_n rises at 100 ns, when that node is at 0.301 V. It is at 0.317 V at the
 first strobe (227 ns) and within 0.5 mV of that at the four later ones, and cal_done rises at 664 ns with code 13.
-The search found codes 13, 3, 3 and 26 at tt, ss_cold, ss_hot and ff_cold.
+In the top bench of the same run the search found codes 13, 3, 3 and 26 at tt, ss_cold, ss_hot and ff_cold.
 
 .. figure:: datasheet_calibration.png
 
@@ -241,8 +241,8 @@ ratio times the clock period over the replica resistance. The model has no logic
 operating-point variable, and a parameter can hold it at a given code. Logic pins left the OSDI model's outputs
 wrongly bound in ngspice (``doc/failures.rst``).
 
-The model bench fits the parameters at each corner from block runs at that corner (``model/fit.py``, schematic
-blocks, each loaded by the next stage):
+The model bench fits the parameters at each corner from block runs at that corner (``model/fit.py``). Each block
+is loaded by its next stage and simulated from the same netlists as the other benches, the VGA core extracted:
 
 .. list-table::
    :header-rows: 1

@@ -61,35 +61,15 @@ A note inside a printed number
    bench now keeps stderr in a file of its own.
 
 Trim residual over mismatch
-   With six mismatch samples at each corner the search ended up to 1.68 LSB from the balance code (ff_cold,
-   sample 4), though the trimmed imbalance stayed below 0.19 dB. Three charge pumps were tried in place of the
-   four 4/2 um units a branch, with ``signoff sim signoff/shuvm.toml iq --corner ff_cold`` and ``--corner tt``,
-   six samples each, on the tree of commit cc0731e. Units of 8/4 um gave -1.18 to +0.68 LSB at ff_cold, 4/8 um
-   units gave exactly the codes of the first design, and 16/4 um units moved every code about one step low
-   (ff_cold nominal at 25 against a balance of 26.5). The 8/4 um units were kept at first, and in the CI run of
-   commit e415ee3, whose changed device list draws other values, 7 of 24 samples still ended more than 1 LSB
-   from the balance code (worst 1.68 LSB at ss_cold). With the 4/2 um units back, the CI run of commit 44c058e
-   has 3 of 24 samples above 1 LSB, the worst 1.30 LSB at ff_cold, and the trimmed imbalance within 0.17 dB.
-   None of the three changed the spread by more than the sampling shows, so the miss is listed with its figure.
-
-   A fourth attempt went to the comparator on the tree of commit 1282515, with the reset synchroniser in. On
-   that tree the 4/2 um design ends 4 of 24 samples above 1 LSB (worst +1.30 LSB, ff_cold sample 5). A 24/1 um
-   input pair with a latch of twice the width cut the comparator's offset sigma from 1.36 to 0.55 mV (0.38
-   to 0.15 LSB, from twelve seeds of a one-trial deck at ff_cold), and the replica's scale capacitor went from
-   118 to 124 fF to bring the nominal ss_cold and ss_hot codes back to 2. The same six samples at each corner then ended 5 of 24 above
-   1 LSB, the worst -1.52 LSB at ff_cold sample 6, so the change was undone. The samples that miss moved from
-   one side of the balance code to the other with the nominal codes at ss_cold and ss_hot, so the spread is set
-   by the filter's own mismatch (balance code sigma 0.42 to 0.47 LSB) and the replica and pump's (0.33 to
-   0.51 LSB), which are anti-correlated, and by the systematic
-   residual of about +0.6 LSB at the slow corners and -0.4 LSB at ff_cold.
-
-   A fifth attempt gave the filter resistor units four times the area (w=7.62u l=2.66u, with the same unit in
-   the replica, 148 string units and a 137 fF scale capacitor), on the tree of commit 87aa3ec. The balance-code
-   sigma fell by a third and the nominal runs landed on their nearest codes, but 4 of 24 samples still ended
-   above 1 LSB, the worst 1.77 LSB at ff_cold sample 3, so the change was undone. What is left is the replica
-   threshold's own spread from the pump and comparator (``doc/attempts/trim_residual_5_filter_resistor.rst``).
-   The kit's rppd mismatch factor has a mean of 1 sigma, not 0, so the samples' balance codes average 0.4 to 0.5
-   LSB below the nominal one.
+   Over six mismatch samples at each corner the search ends up to 1.30 LSB from the balance code (ff_cold
+   sample 5, 4 of 24 samples above 1 LSB, CI runs of commits 87aa3ec and 4e43e3a), though the trimmed imbalance
+   stays within 0.19 dB. Five changes were tried and undone, each recorded in ``doc/attempts/``: three charge
+   pump sizes, a comparator input pair of 24/1 um and a filter resistor of four times the area. The last cut
+   the filter's balance-code sigma from 0.42 to 0.47 LSB to 0.26 to 0.33 LSB and still left 4 of 24 samples
+   above 1 LSB. The rest is the replica threshold's own spread from the pump and comparator, which over the
+   samples is wider than the 1 LSB window, so the row stays open with its best figure. The kit's rppd mismatch
+   factor has a mean of one sigma, not zero, so the samples' balance codes average 0.4 to 0.5 LSB below the
+   nominal one.
 
 Slow start of a wider charge pump
    With the 8/4 um units the mirror's gate node carries four times the gate area, and the replica's resistor

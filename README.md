@@ -135,10 +135,9 @@ clock periods.
 The rising edge that ends phase 3 keeps the trial bit if the ramp ended above the resistor voltage, and sets the
 next one. rst_n is released through a two-flop synchroniser, so the search starts on the second rising edge of
 clk_ref after rst_n rises. rst_n must stay low for at least 100 ns after power-up, because the replica's
-resistor node must settle before the first strobe. In the tt calibration transient of the top bench (CI run of commit 87aa3ec) rst_n rises at 100 ns,
-when that node is at 0.301 V. It is at 0.317 V at the first strobe (227 ns) and within 0.5 mV of that at the later
-ones, and cal_done rises at 664 ns. Five bits take 20 periods (0.5 us at 40 MHz). Then cal_done rises and cal_en
-falls, which turns off the charge pump and the comparator.
+resistor node must settle before the first strobe. Five bits take 20 periods (0.5 us at 40 MHz). Then cal_done
+rises and cal_en falls, which turns off the charge pump and the comparator. The calibration transient at tt, with
+its timing, is in `doc/datasheet.rst`.
 
 ## Blocks
 
