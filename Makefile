@@ -2,6 +2,7 @@ VENV := $(CURDIR)/.venv
 export PATH := $(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
+DRAWN := $(filter-out layout/plot.py layout/units.py,$(wildcard layout/*.py))
 
 .PHONY: setup rtl gds model model-record logic flow test signoff check modulator crossings clean
 
@@ -35,9 +36,13 @@ logic: setup
 flow: setup
 	python3 flow/run.py build/flow
 
+# every drawn block, always redrawn, since a planted fault patches its script in a copy
 gds:
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vga_core.py -rd output=build/gds/vga_core.gds
+	for script in $(DRAWN); do \
+		KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $$script \
+			-rd output=build/gds/$$(basename $$script .py).gds || exit 1; \
+	done
 
 test: setup
 	python3 -m pytest -q

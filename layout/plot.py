@@ -1,4 +1,5 @@
-"""Generates doc/vga_core_layout.png from build/gds/vga_core.gds; run with $PYTHON_EXE layout/plot.py."""
+"""Generates the layout pictures in doc/ from the built GDS, for example
+$PYTHON_EXE layout/plot.py build/gds/vga_core.gds doc/vga_core_layout.png [width height]."""
 
 import os
 import sys
@@ -8,7 +9,7 @@ import klayout.lay as lay
 gds = sys.argv[1] if len(sys.argv) > 1 else "build/gds/vga_core.gds"
 image = sys.argv[2] if len(sys.argv) > 2 else "doc/vga_core_layout.png"
 properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-shown = {"Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Via2", "Metal4", "Via4", "Metal5", "PolyRes"}
+shown = {"Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Via2", "Metal4", "Via4", "Metal5", "PolyRes", "MIM", "TopMetal1"}
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
@@ -26,4 +27,5 @@ while not iterator.at_end():
     iterator.next()
 
 view.zoom_fit()
-view.save_image(image, 1600, 560)
+width, height = (int(value) for value in sys.argv[3:5]) if len(sys.argv) > 4 else (1600, 560)
+view.save_image(image, width, height)
