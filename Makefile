@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 DRAWN := $(filter-out layout/plot.py layout/units.py,$(wildcard layout/*.py))
 
-.PHONY: setup rtl gds model model-record logic flow test signoff check modulator crossings clean
+.PHONY: setup rtl gds model model-record logic flow test signoff check modulator settling-carrier crossings clean
 
 setup: $(VENV)/.done
 
@@ -47,9 +47,10 @@ gds:
 test: setup
 	python3 -m pytest -q
 
-modulator: setup rtl
-	signoff sim signoff/shuvm.toml top --corner tt
-	@cat build/signoff/shuvm.sim.top/spec/top/tt/command.log
+# the nominal chip alone, no mismatch samples
+modulator: setup rtl gds
+	signoff sim signoff/shuvm.toml top --corner tt --samples 0 --out build/modulator
+	@cat build/modulator/spec/top/tt/command.log
 
 signoff: setup rtl gds model
 	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
@@ -58,6 +59,11 @@ signoff: setup rtl gds model
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 check: test signoff
+
+# the settling bench's changes with the carrier at tt, about half an hour of cpu, recorded in doc/
+settling-carrier: setup gds
+	signoff sim records/carrier.toml carrier --corner tt --samples 0 --out build/carrier
+	python3 doc/carrier_record.py build/carrier/spec/carrier/tt --name "a make settling-carrier run"
 
 crossings: setup rtl gds
 	signoff run -j 3 crossings/crossings.toml

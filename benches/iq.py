@@ -41,6 +41,7 @@ def measure(run):
         "balance_code": found,
         "trim_residual_lsb": code - found,
         "trim_residual_abs_lsb": abs(code - found),
+        "trim_range_margin_lsb": min(found - CODES[0], CODES[-1] - found),
         "imbalance_untrimmed_db": iq.imbalance_db(*responses[reset]),
         "imbalance_trimmed_db": iq.imbalance_db(*responses[code]),
         "quadrature_error_deg": iq.quadrature_error_deg(*responses[reset]),

@@ -33,7 +33,7 @@ def measure(run):
         "mean_gain_db": float(np.mean(complex_2_db(full))),
         "iq_gain_ratio_db": vector.iq_gain_ratio_db(full),
         "midquadrant_phase_error_deg": vector.midquadrant_phase_error_deg(full),
-        "diagonal_gain_deficit_db": vector.diagonal_gain_deficit_db(full, steering.ideal_response()),
+        "diagonal_gain_deficit_db": vector.diagonal_gain_deficit_db(full, steering.ideal_response(settings)),
     }
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""shuvm vga bench: the search through d_cosim, then each VGA over its 32 codes at 5.8 GHz at the found code."""
+"""shuvm vga bench: each VGA over its 32 codes at 5.8 GHz, with the bank at the code nearest the filter's balance."""
 
 import sys
 from pathlib import Path
@@ -14,6 +14,7 @@ import vga_post  # noqa: E402
 from shuvm import bench, steering, vga  # noqa: E402
 
 FULL_SCALE = steering.Setting(0, vga.CODES - 1, 0, 0)
+DIAGONAL = 4
 
 
 def settings(path):
@@ -32,7 +33,7 @@ def headroom_deck(run, code):
         *bench.hold_code(code, run.vdd_dig),
         "op",
         "let vdsat_cs = @n.xdut.xbias.xcsref.nsg13_lv_nmos[vdss]",
-        "let vdsat_cg = @n.xdut.xbias.xcgref.nsg13_lv_nmos[vdss]",
+        "let vdsat_cg = @n.xdut.xbias.xcgref0.nsg13_lv_nmos[vdss]",
     ]
     for leg in ("p", "n"):
         tail = f"v(xdut.xcore.xi_{leg}_tail)"
@@ -48,7 +49,9 @@ def read_margins(text):
 
 
 def measure(run):
-    code, probes = bench.calibrate(run)
+    # the search lands within about one LSB of the balance, where the I path's gain moves by under 0.1 dB, so the
+    # vga figures take the nearest code from an ac sweep of the bank instead of a calibration transient
+    balance, code, probes = bench.balance(run, steering.setting(DIAGONAL))
     points = [(code, setting) for path in vga_post.PATHS for setting in settings(path)]
     out, _, _ = bench.sweep(run, points, probes, "codes")
     lines = [vga_post.HEADER]
@@ -60,7 +63,7 @@ def measure(run):
     raw.write_text("\n".join(lines) + "\n")
     figures = vga_post.figures(vga_post.read(raw))
     margin = read_margins(run.simulate("headroom", headroom_deck(run, code)))
-    return {"trim_code": code, "vds_margin_min_v": margin, **figures}
+    return {"trim_code": code, "balance_code": balance, "vds_margin_min_v": margin, **figures}
 
 
 if __name__ == "__main__":

@@ -51,9 +51,32 @@ xccs vg_cs vss cap_cmim w=26u l=26u ; 1 pf, quiet gate bias for every gate feed 
 * steering bias shared by both vgas, so the ratio of their gains does not hang on two mirrors
 xmir pref vg_cs vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u ; 1.3 units of the cs reference's 1.08 um finger, one cg unit current
 xpref pref pref vdd vdd sg13_lv_pmos w=256u l=1u ng=32 as=51.04p ad=48.64p ps=284.76u pd=268.16u ; weak inversion, vdsat near 0.11 v
-xpst vst pref vdd vdd sg13_lv_pmos w=256u l=1u ng=32 as=51.04p ad=48.64p ps=284.76u pd=268.16u ; stays saturated with 0.13 v across it at ss_cold
-xcgref vst vst tailref vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; copy of one cg unit at unit current, source at the tail level
-xrtail tailref vss vss rppd w=1u l=20.5u ; 5.4 kohm puts the cs drain 0.1 v above its vdsat at ss_cold
+* eight copies of the reference in parallel. every unit that a state change moves charges its 40 ff gate line
+* from vst, and vst recovers through the diodes and their resistors, so eight copies cut the recovery to an eighth
+xpst0 vst pref vdd vdd sg13_lv_pmos w=256u l=1u ng=32 as=51.04p ad=48.64p ps=284.76u pd=268.16u ; stays saturated with 0.13 v across it at ss_cold
+xpst1 vst pref vdd vdd sg13_lv_pmos w=256u l=1u ng=32 as=51.04p ad=48.64p ps=284.76u pd=268.16u
+xpst2 vst pref vdd vdd sg13_lv_pmos w=256u l=1u ng=32 as=51.04p ad=48.64p ps=284.76u pd=268.16u
+xpst3 vst pref vdd vdd sg13_lv_pmos w=256u l=1u ng=32 as=51.04p ad=48.64p ps=284.76u pd=268.16u
+xpst4 vst pref vdd vdd sg13_lv_pmos w=256u l=1u ng=32 as=51.04p ad=48.64p ps=284.76u pd=268.16u
+xpst5 vst pref vdd vdd sg13_lv_pmos w=256u l=1u ng=32 as=51.04p ad=48.64p ps=284.76u pd=268.16u
+xpst6 vst pref vdd vdd sg13_lv_pmos w=256u l=1u ng=32 as=51.04p ad=48.64p ps=284.76u pd=268.16u
+xpst7 vst pref vdd vdd sg13_lv_pmos w=256u l=1u ng=32 as=51.04p ad=48.64p ps=284.76u pd=268.16u
+xcgref0 vst vst tailref vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; copy of one cg unit at unit current, source at the tail level
+xrtail0 tailref vss vss rppd w=1u l=20.5u ; 5.4 kohm puts the cs drain 0.1 v above its vdsat at ss_cold
+xcgref1 vst vst tailref vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xrtail1 tailref vss vss rppd w=1u l=20.5u
+xcgref2 vst vst tailref vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xrtail2 tailref vss vss rppd w=1u l=20.5u
+xcgref3 vst vst tailref vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xrtail3 tailref vss vss rppd w=1u l=20.5u
+xcgref4 vst vst tailref vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xrtail4 tailref vss vss rppd w=1u l=20.5u
+xcgref5 vst vst tailref vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xrtail5 tailref vss vss rppd w=1u l=20.5u
+xcgref6 vst vst tailref vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xrtail6 tailref vss vss rppd w=1u l=20.5u
+xcgref7 vst vst tailref vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xrtail7 tailref vss vss rppd w=1u l=20.5u
 xcst_i vst vss cap_cmim w=36u l=36u ; 2 pf for each vga's on gate lines
 xcst_q vst vss cap_cmim w=36u l=36u
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import steering
+from . import iq, steering
 
 ROOT = Path(__file__).resolve().parents[1]
 FREQUENCY = 5.8e9
@@ -86,6 +86,12 @@ def frame(run, title, logic):
         f'.include "{logic}"',
         f'.include "{ROOT}/benches/lib/macro.sp"',
         f".param vdd_dig={run.vdd_dig}",
+        # with the calibration idle the replica capacitor and the pump's steering node float and the comparator's
+        # sr latch holds either state, so the plain newton start failed and fell back to gmin stepping on every
+        # operating point. gmin stepping at once from these levels took a third of the time at ss_cold.
+        # klu was slower still there and stopped a transient at a pin edge.
+        ".options noopiter",
+        ".nodeset v(xdut.vc)=0 v(xdut.xcp.steer)=0 v(xdut.xcmp.out)=0",
         "vrf_p src_p 0 dc 0 ac 0.5",
         "vrf_n src_n 0 dc 0 ac 0.5 180",
         "rrf_p src_p rf_in_p 50",
@@ -312,6 +318,19 @@ def sweep_band(run, points, probes, name, band):
     text = run.simulate(name, ac_deck(run, points, band))
     same_chip(probes, read_probes(text))
     return read_states(text, len(points)), read_band(text, len(points), band[0])
+
+
+def balance(run, setting, name="trim_codes"):
+    """The fractional code where I and Q balance at the VGA gates and the code nearest it, from one ac deck over
+    the whole bank, with the probes of that deck for comparison with the run's later decks."""
+    codes = list(range(2 ** BITS))
+    text = run.simulate(name, ac_deck(run, [(code, setting) for code in codes]))
+    _, i, q = read_states(text, len(codes))
+    try:
+        found = iq.balance_code(codes, [iq.signed_imbalance_db(*pair) for pair in zip(i, q)])
+    except ValueError as error:
+        raise BenchError(f"no balance over the bank: {error}") from None
+    return found, min(max(round(found), codes[0]), codes[-1]), read_probes(text)
 
 
 def report(figures):
