@@ -38,6 +38,7 @@ def carrier_deck(run, name, before, after):
     saved = ["rf_out_p", "rf_out_n", "rf_in_p", "rf_in_n", *nodes.NODES.values()]
     lines = [line for line in bench.frame(run, "shuvm state change with the carrier", bench.HOLD)
              if not line.startswith(("vrf_p ", "vrf_n "))]
+    lines += [bench.OP_OPTIONS]
     lines += [f"vrf_p src_p 0 sin(0 {SIDE_PEAK} 5.8g)", f"vrf_n src_n 0 sin(0 {SIDE_PEAK} 5.8g 0 0 180)"]
     old, new = nodes.levels(*before), nodes.levels(*after)
     for pin in old:
@@ -48,6 +49,7 @@ def carrier_deck(run, name, before, after):
     lines += [
         ".control",
         "save " + " ".join(f"v({node})" for node in saved),
+        *bench.idle_logic(run.vdd_dig),
         *bench.hold_code(bench.RESET_CODE, run.vdd_dig),
         f"tran {STEP:g} {CHANGE + WINDOW:g} 0 {STEP:g}",
         "set wr_vecnames",

@@ -25,9 +25,10 @@ MIXER = ["xmix"]
 def noise_deck(run, code):
     # the default sparse solver, because klu breaks .noise
     lines = bench.frame(run, "shuvm output noise", bench.HOLD)
+    lines += [bench.OP_OPTIONS]
     lines += bench.state_pins(SETTINGS["state0"], run.vdd_dig)
     lines += bench.held_inputs(run.vdd_dig)
-    lines += [".control", *bench.hold_code(code, run.vdd_dig)]
+    lines += [".control", *bench.idle_logic(run.vdd_dig), *bench.hold_code(code, run.vdd_dig)]
     for name, setting in SETTINGS.items():
         lines += [f"alter v{pin} dc={run.vdd_dig * level:.6g}" for pin, level in pins(setting)]
         lines += ["noise v(rf_out_p,rf_out_n) vrf_p lin 1 5.8g 5.8g 1", f"print all > noise_{name}.txt",

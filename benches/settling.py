@@ -65,11 +65,13 @@ def transient_deck(run):
     stop = START + (len(SEQUENCE) - 1) * SEGMENT
     saved = " ".join(f"v({node})" for node in NODES.values())
     lines = bench.frame(run, "shuvm state changes without the carrier", bench.HOLD)
+    lines += [bench.OP_OPTIONS]
     lines += pwl_pins(run.vdd_dig)
     lines += bench.held_inputs(run.vdd_dig)
     lines += [
         ".control",
         f"save {saved}",
+        *bench.idle_logic(run.vdd_dig),
         *bench.hold_code(bench.RESET_CODE, run.vdd_dig),
         f"tran {STEP} {stop} 0 {STEP}",
         "set wr_vecnames",
@@ -94,11 +96,12 @@ def final_deck(run):
     """Each judged state's node levels and output, and the output again with each shifted node moved by a small
     dc current, from which the node's band follows."""
     lines = bench.frame(run, "shuvm final levels and node bands", bench.HOLD)
+    lines += [bench.OP_OPTIONS]
     lines += bench.state_pins(TABLE[0], run.vdd_dig)
     lines += bench.held_inputs(run.vdd_dig)
     lines += [f"ishift_{name} 0 {NODES[name]} dc 0" for name in SHIFTED]
     saved = ["rf_out_p", "rf_out_n", "rf_in_p", "rf_in_n", *NODES.values()]
-    lines += [".control", "save " + " ".join(f"v({node})" for node in saved),
+    lines += [".control", "save " + " ".join(f"v({node})" for node in saved), *bench.idle_logic(run.vdd_dig),
               *bench.hold_code(bench.RESET_CODE, run.vdd_dig)]
     for index, (setting, enable) in enumerate(targets()):
         lines += [f"alter v{pin} dc={run.vdd_dig * level:.6g}" for pin, level in levels(setting, enable).items()]

@@ -26,10 +26,12 @@ def headroom_deck(run, code):
     names: the tails are read by their extracted net names, against the saturation voltage of the reference
     devices outside the core, which run at the same current density."""
     lines = bench.frame(run, "shuvm vga headroom at full scale", bench.HOLD)
+    lines += [bench.OP_OPTIONS]
     lines += bench.state_pins(FULL_SCALE, run.vdd_dig)
     lines += bench.held_inputs(run.vdd_dig)
     lines += [
         ".control",
+        *bench.idle_logic(run.vdd_dig),
         *bench.hold_code(code, run.vdd_dig),
         "op",
         "let vdsat_cs = @n.xdut.xbias.xcsref.nsg13_lv_nmos[vdss]",

@@ -86,12 +86,6 @@ def frame(run, title, logic):
         f'.include "{logic}"',
         f'.include "{ROOT}/benches/lib/macro.sp"',
         f".param vdd_dig={run.vdd_dig}",
-        # with the calibration idle the replica capacitor and the pump's steering node float and the comparator's
-        # sr latch holds either state, so the plain newton start failed and fell back to gmin stepping on every
-        # operating point. gmin stepping at once from these levels took a third of the time at ss_cold.
-        # klu was slower still there and stopped a transient at a pin edge.
-        ".options noopiter",
-        ".nodeset v(xdut.vc)=0 v(xdut.xcp.steer)=0 v(xdut.xcmp.out)=0",
         "vrf_p src_p 0 dc 0 ac 0.5",
         "vrf_n src_n 0 dc 0 ac 0.5 180",
         "rrf_p src_p rf_in_p 50",
@@ -115,6 +109,16 @@ def state_pins(setting, vdd_dig, enable=1):
 def held_inputs(vdd_dig):
     """The clock stopped and the reset released, as once the search has finished. The held logic reads neither."""
     return pin("clk_ref", 0) + pin("rst_n", _level(1, vdd_dig))
+
+
+def idle_logic(vdd_dig):
+    """The held logic's outputs as the search leaves them: cal_done high and the replica held in reset, so that no
+    node of the replica floats at an operating point. Its gmin stepping then converges every time, and taken at
+    once it needs half the time of a plain newton start, which fails on this circuit first."""
+    return [f"alter @v.xdut.xlogic.v{name}[dc]={_level(1, vdd_dig)}" for name in ("cal_done", "cal_reset")]
+
+
+OP_OPTIONS = ".options noopiter"
 
 
 def hold_code(code, vdd_dig):
@@ -214,8 +218,8 @@ def read_code(text, vdd_dig):
 
 
 def ac_deck(run, points, band=None):
-    """AC at 5.8 GHz of each (trim code, setting) point, with the logic held at the point's trim code.
-    The operating point is taken first with the logic's outputs low, as the transient deck starts.
+    """AC at 5.8 GHz of each (trim code, setting) point, with the logic held at the point's trim code as the
+    search leaves it. The probes are read first at trim code 0, where the transient deck starts.
     A band (count, start, stop) that holds 5.8 GHz sweeps those frequencies too, each printed on a band line."""
     count, start, stop = band or (1, FREQUENCY, FREQUENCY)
     frequencies = np.linspace(start, stop, count)
@@ -226,14 +230,14 @@ def ac_deck(run, points, band=None):
     if count == 2:
         raise BenchError("a band needs one point or three or more")
     lines = frame(run, "shuvm ac sweep with the logic held", HOLD)
+    lines += [OP_OPTIONS]
     lines += state_pins(steering.setting(0), run.vdd_dig)
     lines += held_inputs(run.vdd_dig)
     # only what is read is saved, and each plot is dropped once printed: a plot of every node per point ran a
     # 64-point sweep past 3 GB
     nodes = ["rf_out_p", "rf_out_n", "rf_in_p", "rf_in_n", "xdut.gi_p", "xdut.gi_n", "xdut.gq_p", "xdut.gq_n", *PROBES]
     lines += [".control", "save " + " ".join(f"v({node})" for node in nodes)]
-    # the logic's outputs start low in the transient, so the probes are compared with them low
-    lines += [*hold_code(0, run.vdd_dig), *probe_lines(False), "destroy all"]
+    lines += [*idle_logic(run.vdd_dig), *hold_code(0, run.vdd_dig), *probe_lines(False), "destroy all"]
     for index, (code, setting) in enumerate(points):
         lines += hold_code(code, run.vdd_dig)
         for name, value in (("sign_i", setting.sign_i), ("sign_q", setting.sign_q)):
