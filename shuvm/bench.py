@@ -324,17 +324,31 @@ def sweep_band(run, points, probes, name, band):
     return read_states(text, len(points)), read_band(text, len(points), band[0])
 
 
+COARSE_CODES = (0, 8, 16, 24, 31)
+
+
 def balance(run, setting, name="trim_codes"):
-    """The fractional code where I and Q balance at the VGA gates and the code nearest it, from one ac deck over
-    the whole bank, with the probes of that deck for comparison with the run's later decks."""
-    codes = list(range(2 ** BITS))
-    text = run.simulate(name, ac_deck(run, [(code, setting) for code in codes]))
-    _, i, q = read_states(text, len(codes))
+    """The fractional code where I and Q balance at the VGA gates and the code nearest it, from an ac deck at a few
+    codes across the bank and one over every code of the interval where the imbalance changes sign, with the
+    probes of those decks for comparison with the run's later decks."""
+    def signed(codes, deck):
+        text = run.simulate(deck, ac_deck(run, [(code, setting) for code in codes]))
+        _, i, q = read_states(text, len(codes))
+        return [iq.signed_imbalance_db(*pair) for pair in zip(i, q)], read_probes(text)
+
+    coarse, probes = signed(COARSE_CODES, f"{name}_coarse")
+    signs = np.signbit(coarse)
+    changes = np.nonzero(signs[:-1] != signs[1:])[0]
+    if changes.size != 1:
+        raise BenchError(f"the imbalance changes sign {changes.size} times over codes {COARSE_CODES}, not once")
+    codes = list(range(COARSE_CODES[changes[0]], COARSE_CODES[changes[0] + 1] + 1))
+    fine, fine_probes = signed(codes, name)
+    same_chip(probes, fine_probes)
     try:
-        found = iq.balance_code(codes, [iq.signed_imbalance_db(*pair) for pair in zip(i, q)])
+        found = iq.balance_code(codes, fine)
     except ValueError as error:
-        raise BenchError(f"no balance over the bank: {error}") from None
-    return found, min(max(round(found), codes[0]), codes[-1]), read_probes(text)
+        raise BenchError(f"no balance between codes {codes[0]} and {codes[-1]}: {error}") from None
+    return found, min(max(round(found), codes[0]), codes[-1]), probes
 
 
 def report(figures):

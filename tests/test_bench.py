@@ -184,3 +184,43 @@ def test_band_deck_prints_the_centre_as_the_point(tmp_path):
     assert text.rindex("let hr = real(h[3])", 0, point) > text.rindex("let hr = real(h[2])", 0, point)
     with pytest.raises(bench.BenchError, match="does not hold"):
         bench.ac_deck(fake_run(tmp_path), [(13, steering.setting(0))], (6, 5.725e9, 5.875e9))
+
+
+class BalanceRun:
+    """Stands in for a run: each ac deck answers with I and Q whose signed imbalance is 0.2 dB a code from a
+    balance at the given code, and with the same probes."""
+
+    def __init__(self, balance, probe=0.5):
+        self.balance, self.probe, self.decks = balance, probe, []
+
+    def simulate(self, name, deck):
+        codes = [int(code) for code in re.findall(r"(?m)^# code (\d+)$", deck)]
+        self.decks.append(codes)
+        lines = [f"probe {node} {self.probe}" for node in bench.PROBES]
+        for index, code in enumerate(codes):
+            q = 10 ** (-0.2 * (code - self.balance) / 20)
+            lines.append(f"point {index} 1 0 1 0 0 {q}")
+        return "\n".join(lines) + "\n"
+
+
+@pytest.fixture
+def listed_codes(monkeypatch):
+    monkeypatch.setattr(bench, "ac_deck", lambda run, points: "\n".join(f"# code {code}" for code, _ in points))
+
+
+@pytest.mark.parametrize("balance, nearest, interval", [(13.3, 13, list(range(8, 17))),
+                                                          (2.6, 3, list(range(0, 9))),
+                                                          (27.8, 28, list(range(24, 32)))])
+def test_balance_from_the_coarse_and_the_fine_deck(listed_codes, balance, nearest, interval):
+    run = BalanceRun(balance)
+    found, code, probes = bench.balance(run, steering.setting(4))
+    assert found == pytest.approx(balance, abs=1e-6)
+    assert code == nearest
+    assert run.decks == [list(bench.COARSE_CODES), interval]
+    assert probes == {node: 0.5 for node in bench.PROBES}
+
+
+@pytest.mark.parametrize("balance", [-2.0, 33.0])
+def test_balance_off_the_bank_fails(listed_codes, balance):
+    with pytest.raises(bench.BenchError):
+        bench.balance(BalanceRun(balance), steering.setting(4))
