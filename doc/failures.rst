@@ -148,6 +148,41 @@ Tail and supply paths over their current density
    at 82 % of its limit at ff_cold. The tails rose from 68 to 71 fF and the summing node from 63.6 to 65.5 fF.
    The kit gives its limits at 105 C only, and those were used.
 
+State changes and the steering table
+------------------------------------
+
+Figures in this part come from ``signoff sim signoff/shuvm.toml`` runs of the settling and top benches at single
+corners on the working trees between commits fe5c4bd and 715c73f, with the VGA core extracted and the other blocks
+schematic.
+
+Steering bias starved by a state change
+   A change from state 0 to state 8 at tt moves 62 units from one gate line to the other, and each rising line
+   takes 40 fF from vst, whose reservoir is 4 pF. vst fell by 318 mV and recovered through the single reference
+   diode and its 5.4 kohm, and the tails were still outside their bands 150 ns after the change. Eight copies of
+   the reference now sit in parallel on vst, so the dip is 177 mV and the worst change settles in 34 ns at tt
+   and 40 ns at ss_cold. The copies draw 0.5 mA more.
+
+Transient stopped by the KLU solver
+   KLU took a third off each operating point of the ac decks at tt, but it stopped the settling transient with a
+   timestep too small at the edge that pulls en low, and at ss_cold its operating points were slower than the
+   default solver's. No deck uses it.
+
+Operating points with the replica floating
+   The ac decks held every calibration output low, so the replica capacitor floated with the reset switch off.
+   At ss_cold the operating points then failed dynamic and true gmin stepping and source stepping, and ngspice
+   fell back to a transient operating point, and 32 states took over 4 minutes. The logic's RTL holds cal_reset
+   high once cal_done rises, so the decks now hold both high as the search leaves them, and take gmin stepping at
+   once. The 32 states take 80 s at ss_cold.
+
+Steering table from the units that are on
+   The first compensated table modelled the summing node's loading by the number of output units that are on.
+   On its own data that model fitted the law's 32 states within 0.1 dB, but the table it gave turned the RMS
+   phase error at tt from 0.50 to 1.56 degrees and left the gain error at 0.52 dB. The loading also grows with
+   on units times off units of each VGA (Model, Summing node loading not linear in the code), which the law's
+   states cannot tell apart from the first term. With both terms the fit holds within 0.04 dB on the law's
+   states and on the table's, and the table gives 0.59 degrees and 0.15 dB at tt and 0.77 degrees and 0.11 dB
+   at ss_cold.
+
 Model
 -----
 

@@ -167,26 +167,32 @@ def calibration(run, label, target):
 
 # rows of the electrical characteristics: label, spec rows, limit, where the figure comes from, trim
 CHARACTERISTICS = [
-    ("states placed, 32 states after calibration", ["function_typical", "function"], "at least 32", "extracted core", "after"),
+    ("states placed, 32 states after calibration", ["function_typical", "function"], "at least 32", "extracted RF path", "after"),
     ("RMS phase error, 32 states at 5.8 GHz (deg)", ["rms_phase_error", "rms_phase_error_mismatch"], "at most 7",
-     "extracted core", "after"),
-    ("RMS gain error, 32 states (dB)", ["rms_gain_error", "rms_gain_error_mismatch"], "at most 0.8", "extracted core",
+     "extracted RF path", "after"),
+    ("RMS gain error, 32 states (dB)", ["rms_gain_error", "rms_gain_error_mismatch"], "at most 0.8", "extracted RF path",
      "after"),
-    ("VGA phase variation over 20 dB (deg)", ["vga_phase_variation"], "at most 6", "extracted core", "after"),
-    ("peak gain, pins to mixer input (dB)", ["peak_gain", "peak_gain_mismatch"], "at least -2", "extracted core",
+    ("VGA phase variation over 20 dB (deg)", ["vga_phase_variation"], "at most 6", "extracted RF path", "after"),
+    ("peak gain, pins to mixer input (dB)", ["peak_gain", "peak_gain_mismatch"], "at least -2", "extracted RF path",
      "after"),
-    ("gain range (dB)", ["gain_range"], "at least 20", "extracted core", "after"),
+    ("gain range (dB)", ["gain_range"], "at least 20", "extracted RF path", "after"),
     ("I/Q imbalance at the VGA gates (dB)", ["iq_imbalance", "iq_imbalance_mismatch"], "at most 0.5",
-     "extracted core", "after"),
-    ("I/Q imbalance at the VGA gates (dB)", ["iq_imbalance_untrimmed"], "reported", "extracted core", "before"),
+     "extracted RF path", "after"),
+    ("I/Q imbalance at the VGA gates (dB)", ["iq_imbalance_untrimmed"], "reported", "extracted RF path", "before"),
     ("quadrature error at the VGA gates (deg)", ["quadrature_error", "quadrature_error_mismatch"], "at most 4",
-     "extracted core", "before"),
-    ("trim residual against the balance code (LSB)", ["trim_residual"], "at most 1 (project row)", "extracted core",
+     "extracted RF path", "before"),
+    ("trim residual against the balance code (LSB)", ["trim_residual"], "at most 1 (project row)", "extracted RF path",
      "after"),
-    ("input 1 dB compression at peak gain (dBm)", ["input_p1db"], "at least -15", "extracted core", "reset code"),
-    ("supply current, calibration idle (mA)", ["supply_current"], "at most 24", "extracted core", "after"),
+    ("balance code from the nearer end of the bank (LSB)", ["trim_range_margin"], "at least 2 (project row)",
+     "extracted RF path", "before"),
+    ("settling after the worst state change (ns)", ["state_settling"], "at most 100 (project row)",
+     "extracted RF path", "after"),
+    ("noise figure, worst of states 0, 4 and 8, estimate from .noise (dB)", ["noise_figure"], "reported (stretch)",
+     "extracted RF path", "balance code"),
+    ("input 1 dB compression at peak gain (dBm)", ["input_p1db"], "at least -15", "extracted RF path", "reset code"),
+    ("supply current, calibration idle (mA)", ["supply_current"], "at most 24", "extracted RF path", "after"),
     ("RMS phase error, model against transistors (deg)", ["model_agreement"], "at most 1.5",
-     "model and extracted core", "after"),
+     "model and extracted RF path", "after"),
     ("RMS phase error of the model at 5.8 GHz (deg)", ["model_rms_phase_error"], "at most 7 (project row)", "model",
      "after"),
     ("worst RMS phase error from 5.725 to 5.875 GHz (deg)", ["rms_phase_error_band"], "at most 3 (stretch, tt)",
@@ -221,11 +227,64 @@ def characteristics(rows, label, target):
     Path(target).write_text("\n".join(lines) + "\n")
 
 
+def settling_wave(run, label, target):
+    """vst, the tails and the CS gates against their final levels after the change from state 0 to state 8."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import settling as bench_settling
+    from shuvm import settling
+
+    figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
+    start = bench_settling.START
+    for corner in ("tt", "ss_cold"):
+        path = folder(run, "settling", corner)
+        names = {node: f"v({probe})" for node, probe in bench_settling.NODES.items()}
+        wave = settling.read_wave(path / "settling_wave.txt", list(names.values()))
+        keep = (wave["time"] >= start - 2e-9) & (wave["time"] <= start + bench_settling.SEGMENT)
+        time = (wave["time"][keep] - start) * 1e9
+        for node, style in (("vst", "-"), ("tail_q_p", "--")):
+            values = wave[names[node]][keep]
+            axis.plot(time, 1e3 * (values - values[-1]), style, linewidth=0.9, label=f"{node.replace('_', ' ')}, {corner}")
+    axis.set_xlabel("time after the change from state 0 to state 8 (ns)")
+    axis.set_ylabel("from the final level (mV)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7)
+    axis.tick_params(labelsize=7)
+    footer(figure, label)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+DRAWN = ["vga_core", "ppf", "qsw", "cal_replica"]
+
+
+def drawn_blocks(root, label, target):
+    """One line for each row of each drawn block's own configuration, with the block's area and wiring."""
+    lines = [f".. generated by doc/figures.py from {label}; do not edit", "", ".. list-table::", "   :header-rows: 1",
+             "   :widths: 14 30 10 10 10 13 13", "", "   * - Block", "     - Row", "     - Typical", "     - Worst corner",
+             "     - Unit", "     - Area (um2)", "     - Wiring (fF)"]
+    for block in DRAWN:
+        report = json.loads((root / block / "report.json").read_text())
+        figures = report["figures"]
+        rows = values(root / block)
+        for name in dict.fromkeys(row["row"] for row in rows):
+            found = [row for row in rows if row["row"] == name]
+            if any(row["netlist"] != "layout" for row in found):
+                raise ValueError(f"{block} row {name} was not run on the extracted layout")
+            typical = [float(row["value"]) for row in found if row["where"] == "tt"]
+            worst = max(found, key=lambda row: abs(float(row["value"])))
+            lines += [f"   * - {block}", f"     - {name.replace('_', ' ')}",
+                      f"     - {number(typical[0]) if typical else ''}",
+                      f"     - {number(float(worst['value']))} ({worst['where']})", f"     - {found[0]['unit']}",
+                      f"     - {figures[block + '.area_um2']:.0f}", f"     - {figures[block + '.wiring_fF']:.0f}"]
+    Path(target).write_text("\n".join(lines) + "\n")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="output folder of the signoff run, such as build/signoff/shuvm")
     parser.add_argument("label", help="what made the run, named on each plot")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
+    parser.add_argument("--blocks", type=Path, help="folder of the drawn blocks' signoff runs (default: beside run)")
     arguments = parser.parse_args()
     rows = values(arguments.run)
     characteristics(rows, arguments.label, arguments.out / "datasheet_table.rst")
@@ -234,6 +293,8 @@ def main():
     frequency_sweep(arguments.run, arguments.label, arguments.out / "datasheet_frequency.png")
     imbalance_trim(arguments.run, arguments.label, arguments.out / "datasheet_trim.png")
     calibration(arguments.run, arguments.label, arguments.out / "datasheet_calibration.png")
+    settling_wave(arguments.run, arguments.label, arguments.out / "datasheet_settling.png")
+    drawn_blocks(arguments.blocks or arguments.run.parent, arguments.label, arguments.out / "datasheet_blocks.rst")
 
 
 if __name__ == "__main__":

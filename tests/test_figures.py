@@ -52,3 +52,40 @@ def test_characteristics_of_a_missing_row_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(figures, "CHARACTERISTICS", [("peak gain", ["peak_gain"], "at least -2", "x", "after")])
     with pytest.raises(ValueError, match="none of"):
         figures.characteristics(figures.values(RUN), "a test run", tmp_path / "table.rst")
+
+
+BLOCKS = ROOT / "tests/cases/figures_blocks"
+
+
+
+def test_drawn_blocks_take_the_worst_corner(tmp_path):
+    figures.drawn_blocks(BLOCKS, "a test run", tmp_path / "blocks.rst")
+    text = (tmp_path / "blocks.rst").read_text()
+    assert "     - 2.6 (ss_hot)" in text
+    assert "     - 1.2 (ss_cold)" in text
+    assert "     - 5511" in text
+
+
+def test_drawn_blocks_in_either_order(tmp_path):
+    for block in figures.DRAWN:
+        (tmp_path / block / "spec").mkdir(parents=True)
+        (tmp_path / block / "report.json").write_text((BLOCKS / block / "report.json").read_text())
+        lines = (BLOCKS / block / "spec/values.csv").read_text().splitlines()
+        (tmp_path / block / "spec/values.csv").write_text("\n".join(lines[:1] + lines[:0:-1]) + "\n")
+    figures.drawn_blocks(tmp_path, "a test run", tmp_path / "blocks.rst")
+    assert "     - 2.6 (ss_hot)" in (tmp_path / "blocks.rst").read_text()
+
+
+def test_drawn_block_run_on_its_schematic_fails(tmp_path):
+    for block in figures.DRAWN:
+        (tmp_path / block / "spec").mkdir(parents=True)
+        (tmp_path / block / "report.json").write_text((BLOCKS / block / "report.json").read_text())
+        text = (BLOCKS / block / "spec/values.csv").read_text()
+        (tmp_path / block / "spec/values.csv").write_text(text.replace(",layout", ",schematic"))
+    with pytest.raises(ValueError, match="not run on the extracted layout"):
+        figures.drawn_blocks(tmp_path, "a test run", tmp_path / "blocks.rst")
+
+
+def test_drawn_block_without_its_run_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        figures.drawn_blocks(tmp_path, "a test run", tmp_path / "blocks.rst")
