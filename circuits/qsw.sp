@@ -54,6 +54,7 @@ xrg_p g_p vg vss rppd w=0.5u l=20u
 xrg_n g_n vg vss rppd w=0.5u l=20u
 
 * dummy gates
+* each dummy gate node is drawn as a copy of the real output node, so it carries the same wiring inside the cell
 xcc_dp dummy_gate_p dummy_p cap_cmim w=26u l=26u
 xcc_dn dummy_gate_n dummy_n cap_cmim w=26u l=26u
 xrg_dp dummy_gate_p vg vss rppd w=0.5u l=20u
@@ -61,11 +62,4 @@ xrg_dn dummy_gate_n vg vss rppd w=0.5u l=20u
 xmd_p vss dummy_gate_p vss vss sg13_lv_nmos w=48u l=0.13u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u ; same gate as the vga cs device
 xmd_n vss dummy_gate_n vss vss sg13_lv_nmos w=48u l=0.13u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u
 
-* wire loads, the dummy gates copy the wire to the vga
-xw_a a vss cparasitic c=3f
-xw_b b vss cparasitic c=3f
-xw_dp dummy_p vss cparasitic c=3f
-xw_dn dummy_n vss cparasitic c=3f
-xw_dgp dummy_gate_p vss cparasitic c=5f
-xw_dgn dummy_gate_n vss cparasitic c=5f
 .ends qsw
