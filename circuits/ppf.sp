@@ -55,13 +55,70 @@ xc4_15 top x4 cap_cmim w=1.62u l=1.62u
 xs4 x4 sel4 bottom vss sg13_lv_nmos w=64u l=0.13u ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u ; sixteen unit switches
 xrb4 x4 bias vss rppd w=0.5u l=50u
 
-* switch nodes
-xw0 x0 vss cparasitic c=0.5f
-xw1 x1 vss cparasitic c=1f
-xw2 x2 vss cparasitic c=2f
-xw3 x3 vss cparasitic c=3f
-xw4 x4 vss cparasitic c=5f
 .ends ppf_bank
+
+* fixed part of one filter capacitor, 0.8 of nominal
+.subckt ppf_fixed top bottom
+xc0 top bottom cap_cmim w=1.62u l=1.62u ; bank unit, 52 of them equal the 12u square they replace within 0.3 ff
+xc1 top bottom cap_cmim w=1.62u l=1.62u
+xc2 top bottom cap_cmim w=1.62u l=1.62u
+xc3 top bottom cap_cmim w=1.62u l=1.62u
+xc4 top bottom cap_cmim w=1.62u l=1.62u
+xc5 top bottom cap_cmim w=1.62u l=1.62u
+xc6 top bottom cap_cmim w=1.62u l=1.62u
+xc7 top bottom cap_cmim w=1.62u l=1.62u
+xc8 top bottom cap_cmim w=1.62u l=1.62u
+xc9 top bottom cap_cmim w=1.62u l=1.62u
+xc10 top bottom cap_cmim w=1.62u l=1.62u
+xc11 top bottom cap_cmim w=1.62u l=1.62u
+xc12 top bottom cap_cmim w=1.62u l=1.62u
+xc13 top bottom cap_cmim w=1.62u l=1.62u
+xc14 top bottom cap_cmim w=1.62u l=1.62u
+xc15 top bottom cap_cmim w=1.62u l=1.62u
+xc16 top bottom cap_cmim w=1.62u l=1.62u
+xc17 top bottom cap_cmim w=1.62u l=1.62u
+xc18 top bottom cap_cmim w=1.62u l=1.62u
+xc19 top bottom cap_cmim w=1.62u l=1.62u
+xc20 top bottom cap_cmim w=1.62u l=1.62u
+xc21 top bottom cap_cmim w=1.62u l=1.62u
+xc22 top bottom cap_cmim w=1.62u l=1.62u
+xc23 top bottom cap_cmim w=1.62u l=1.62u
+xc24 top bottom cap_cmim w=1.62u l=1.62u
+xc25 top bottom cap_cmim w=1.62u l=1.62u
+xc26 top bottom cap_cmim w=1.62u l=1.62u
+xc27 top bottom cap_cmim w=1.62u l=1.62u
+xc28 top bottom cap_cmim w=1.62u l=1.62u
+xc29 top bottom cap_cmim w=1.62u l=1.62u
+xc30 top bottom cap_cmim w=1.62u l=1.62u
+xc31 top bottom cap_cmim w=1.62u l=1.62u
+xc32 top bottom cap_cmim w=1.62u l=1.62u
+xc33 top bottom cap_cmim w=1.62u l=1.62u
+xc34 top bottom cap_cmim w=1.62u l=1.62u
+xc35 top bottom cap_cmim w=1.62u l=1.62u
+xc36 top bottom cap_cmim w=1.62u l=1.62u
+xc37 top bottom cap_cmim w=1.62u l=1.62u
+xc38 top bottom cap_cmim w=1.62u l=1.62u
+xc39 top bottom cap_cmim w=1.62u l=1.62u
+xc40 top bottom cap_cmim w=1.62u l=1.62u
+xc41 top bottom cap_cmim w=1.62u l=1.62u
+xc42 top bottom cap_cmim w=1.62u l=1.62u
+xc43 top bottom cap_cmim w=1.62u l=1.62u
+xc44 top bottom cap_cmim w=1.62u l=1.62u
+xc45 top bottom cap_cmim w=1.62u l=1.62u
+xc46 top bottom cap_cmim w=1.62u l=1.62u
+xc47 top bottom cap_cmim w=1.62u l=1.62u
+xc48 top bottom cap_cmim w=1.62u l=1.62u
+xc49 top bottom cap_cmim w=1.62u l=1.62u
+xc50 top bottom cap_cmim w=1.62u l=1.62u
+xc51 top bottom cap_cmim w=1.62u l=1.62u
+.ends ppf_fixed
+
+* half step, two bank units in series whose middle node the bank bias holds
+.subckt ppf_half top bottom bias vss
+xc_top top centre cap_cmim w=1.62u l=1.62u ; two units in series are 2.10 ff, the 1.14u square was 2.13 ff
+xc_bottom bottom centre cap_cmim w=1.62u l=1.62u
+xr centre bias vss rppd w=0.5u l=50u ; as the bank's bias resistors
+.ends ppf_half
 
 .subckt ppf in_p in_n i_p i_n q_p q_n trim4 trim3 trim2 trim1 trim0 vcm vdd vss
 
@@ -99,18 +156,19 @@ xrf_n fn vcm vss rppd w=0.5u l=20u
 * switches face the input or mid node, so an off unit is the same shunt load on i and q and the q/i ratio counts only units switched in
 xri_p fp i_p vss rppd w=4u l=1.27u ; filter unit, 100 ohm, rc of 27.4 ps with the nominal capacitor
 xri_n fn i_n vss rppd w=4u l=1.27u
-xci_p i_p mid cap_cmim w=12u l=12u ; fixed part, 0.8 of nominal, top plate on the output
-xci_n i_n mid cap_cmim w=12u l=12u
-xchi_p i_p mid cap_cmim w=1.14u l=1.14u ; half step, not in the replica, centres the search on the nearest code
-xchi_n i_n mid cap_cmim w=1.14u l=1.14u
+xci_p i_p mid ppf_fixed
+xci_n i_n mid ppf_fixed
+* half step, not in the replica, centres the search on the nearest code
+xchi_p i_p mid vcm vss ppf_half
+xchi_n i_n mid vcm vss ppf_half
 xbi_p i_p mid vcm sel4 sel3 sel2 sel1 sel0 vss ppf_bank
 xbi_n i_n mid vcm sel4 sel3 sel2 sel1 sel0 vss ppf_bank
 
 * q arms, highpass
-xcq_p q_p fp cap_cmim w=12u l=12u
-xcq_n q_n fn cap_cmim w=12u l=12u
-xchq_p q_p fp cap_cmim w=1.14u l=1.14u
-xchq_n q_n fn cap_cmim w=1.14u l=1.14u
+xcq_p q_p fp ppf_fixed
+xcq_n q_n fn ppf_fixed
+xchq_p q_p fp vcm vss ppf_half
+xchq_n q_n fn vcm vss ppf_half
 xbq_p q_p fp vcm sel4 sel3 sel2 sel1 sel0 vss ppf_bank
 xbq_n q_n fn vcm sel4 sel3 sel2 sel1 sel0 vss ppf_bank
 xrq_p q_p mid vss rppd w=4u l=1.27u
@@ -120,12 +178,4 @@ xrq_n q_n mid vss rppd w=4u l=1.27u
 xrmid mid vcm vss rppd w=0.5u l=20u
 xcmid mid vss cap_cmim w=26u l=26u ; 1 pf, carries only common mode and mismatch
 
-* wire loads
-xw_fp fp vss cparasitic c=6f
-xw_fn fn vss cparasitic c=6f
-xw_mid mid vss cparasitic c=6f
-xw_i_p i_p vss cparasitic c=3f
-xw_i_n i_n vss cparasitic c=3f
-xw_q_p q_p vss cparasitic c=3f
-xw_q_n q_n vss cparasitic c=3f
 .ends ppf
