@@ -36,13 +36,12 @@ logic: setup
 flow: setup
 	python3 flow/run.py build/flow
 
-# every drawn block, always redrawn, since a planted fault patches its script in a copy
-gds:
+gds: $(patsubst layout/%.py,build/gds/%.gds,$(DRAWN))
+
+# a planted fault patches a script in a copy of the tree, which makes the script newer than its gds
+build/gds/%.gds: layout/%.py layout/units.py
 	mkdir -p build/gds
-	for script in $(DRAWN); do \
-		KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $$script \
-			-rd output=build/gds/$$(basename $$script .py).gds || exit 1; \
-	done
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd output=$@
 
 test: setup
 	python3 -m pytest -q

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """shuvm model bench: block runs at the corner, the model's fit, then the model and the transistors over the 32
-states at the same trim code."""
+states at the trim code nearest the filter's balance, and the model at the code of its own search."""
 
 import json
 import os
@@ -24,6 +24,7 @@ BAND = (7, 5.725e9, 5.875e9)
 SIGN_TRIMS = (0, 16, 31)
 REPLICA_FREQUENCY = 1e6
 RAMP_CODE = 16
+DIAGONAL = 4
 
 
 def cpu_seconds():
@@ -326,8 +327,9 @@ def measure(run):
         raise bench.BenchError(f"the fit gives {missing[0]}, which model/shuvm.va does not declare")
     (run.folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
 
-    # transistors at the code that their own search finds
-    code, probes = bench.calibrate(run)
+    # transistors at the code nearest their balance, where the search lands within about one code; the
+    # comparison with the model is at that same code
+    _, code, probes = bench.balance(run, steering.setting(DIAGONAL))
     settings = steering.table()
     before = cpu_seconds()
     (transistors, _, _), transistor_band = bench.sweep_band(run, [(code, setting) for setting in settings], probes,

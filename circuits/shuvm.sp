@@ -37,12 +37,13 @@ xcp iref_cp vr vc cal_en cal_charge vdd vss cal_cp
 xrep vr vc cal_reset trim4 trim3 trim2 trim1 trim0 vdd vss cal_replica
 xcmp vc vr cal_strobe cal_cmp cal_en vdd vss cal_cmp
 
-* wire loads between blocks, assuming a core of about 300 um by 200 um
-xw_i_p i_p vss cparasitic c=8f
+* wire loads between blocks, at 0.05 ff/um on metal5 from the drawn sizes: the filter is 199 by 251 um with its
+* outputs 50 um inside, the switches 91 by 61 um each, stacked beside it, the core 152 by 51 um beyond them
+xw_i_p i_p vss cparasitic c=8f ; 150 um to the switch input at the middle of its west side
 xw_i_n i_n vss cparasitic c=8f
 xw_q_p q_p vss cparasitic c=8f
 xw_q_n q_n vss cparasitic c=8f
-xw_gi_p gi_p vss cparasitic c=5f
+xw_gi_p gi_p vss cparasitic c=5f ; 40 um for the upper switch, 80 um for the lower, both at the longer
 xw_gi_n gi_n vss cparasitic c=5f
 xw_gq_p gq_p vss cparasitic c=5f
 xw_gq_n gq_n vss cparasitic c=5f
