@@ -57,9 +57,11 @@ xrb4 x4 bias vss rppd w=0.5u l=50u
 
 .ends ppf_bank
 
-* fixed part of one filter capacitor, 0.8 of nominal
+* fixed part of one filter capacitor
+* nine units fewer than the schematic alone would centre with, because the drawn arm adds about 18 ff of plate
+* bridges across it and more through the bank's switch nodes, so the extracted filter balances mid-bank
 .subckt ppf_fixed top bottom
-xc0 top bottom cap_cmim w=1.62u l=1.62u ; bank unit, 52 of them equal the 12u square they replace within 0.3 ff
+xc0 top bottom cap_cmim w=1.62u l=1.62u ; bank unit, so the fixed part matches the bank and the replica copies it
 xc1 top bottom cap_cmim w=1.62u l=1.62u
 xc2 top bottom cap_cmim w=1.62u l=1.62u
 xc3 top bottom cap_cmim w=1.62u l=1.62u
@@ -102,15 +104,6 @@ xc39 top bottom cap_cmim w=1.62u l=1.62u
 xc40 top bottom cap_cmim w=1.62u l=1.62u
 xc41 top bottom cap_cmim w=1.62u l=1.62u
 xc42 top bottom cap_cmim w=1.62u l=1.62u
-xc43 top bottom cap_cmim w=1.62u l=1.62u
-xc44 top bottom cap_cmim w=1.62u l=1.62u
-xc45 top bottom cap_cmim w=1.62u l=1.62u
-xc46 top bottom cap_cmim w=1.62u l=1.62u
-xc47 top bottom cap_cmim w=1.62u l=1.62u
-xc48 top bottom cap_cmim w=1.62u l=1.62u
-xc49 top bottom cap_cmim w=1.62u l=1.62u
-xc50 top bottom cap_cmim w=1.62u l=1.62u
-xc51 top bottom cap_cmim w=1.62u l=1.62u
 .ends ppf_fixed
 
 * half step, two bank units in series whose middle node the bank bias holds

@@ -8,8 +8,8 @@ import units  # noqa: E402
 
 output = globals().get("output", "build/gds/ppf.gds")
 
-# units in each arm's fixed capacitor; the bank is recentred by lowering this by one or two
-FIXED_UNITS = 52
+# units in each arm's fixed capacitor, set so that the extracted filter balances mid-bank
+FIXED_UNITS = 43
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
@@ -100,28 +100,36 @@ class Frame:
         self.cell.shapes(pin).insert(db.Text(text, self.trans * db.Trans(nm(x), nm(y))))
 
 
-# arm array: 4 columns of 23 rows on the unit pitch, dummy rows at both ends, two bank blocks of 4 rows
-# about 13 fixed rows. the top plates form the arm node, fed along the left side from the resistor; the
+# arm array: 4 columns on the unit pitch, dummy rows at both ends, two bank blocks of 4 rows about an odd
+# number of fixed rows. the top plates form the arm node, fed along the left side from the resistor; the
 # fixed units' bottom plates are bridged into a sheet that leaves along the right side.
 PITCH = units.CAP_PITCH
 PLATE = 0.82
 RING = 1.41
 COLUMNS = 4
-ROWS = 23
-CENTRE = 11
-FIXED_ROWS = range(5, 18)
-BANK_ROWS = [*range(1, 5), *range(18, 22)]
-DUMMY_ROWS = (0, 22)
 HALF = "half"
 
-# bank units of the upper block, row 21 first; the lower block holds each unit's image through the arm's
-# centre, where bit 0 takes the place of the half step
-UPPER_BLOCK = {21: [4, 3, 4, 2], 20: [3, 4, 1, 4], 19: [4, 2, 4, 3], 18: [4, 3, 4, HALF]}
+# the fixed capacitor takes whole rows, an odd number so that the centre row is one of them, less up to two
+# holes in the centre row
+FIXED_ROW_COUNT = -(-FIXED_UNITS // COLUMNS) | 1
+HOLE_COUNT = COLUMNS * FIXED_ROW_COUNT - FIXED_UNITS
+if FIXED_UNITS < 1 or HOLE_COUNT > 2:
+    raise ValueError(f"FIXED_UNITS {FIXED_UNITS}: the fixed rows hold 4 units each, an odd number of rows, "
+                     "less at most two holes")
+ROWS = FIXED_ROW_COUNT + 10
+CENTRE = ROWS // 2
+FIXED_ROWS = range(5, ROWS - 5)
+UPPER_ROWS = range(ROWS - 5, ROWS - 1)
+BANK_ROWS = [*range(1, 5), *UPPER_ROWS]
+DUMMY_ROWS = (0, ROWS - 1)
 
-# units left out of the fixed capacitor when it is lowered, each the other's image
-HOLES = [(1, CENTRE), (2, CENTRE)][:52 - FIXED_UNITS]
-if not 50 <= FIXED_UNITS <= 52:
-    raise ValueError(f"FIXED_UNITS {FIXED_UNITS}: the array holds 52 fixed units and two holes")
+# bank units of the upper block, top row first; the lower block holds each unit's image through the arm's
+# centre, where bit 0 takes the place of the half step
+UPPER_BLOCK = [[4, 3, 4, 2], [3, 4, 1, 4], [4, 2, 4, 3], [4, 3, 4, HALF]]
+
+# units left out of the fixed capacitor, each the other's image. a single hole sits left of the centre, and
+# the arm's image in the other lane carries it right of the centre, so each pair keeps its centroid
+HOLES = [(1, CENTRE), (2, CENTRE)][:HOLE_COUNT]
 
 
 def column_x(column):
@@ -133,22 +141,22 @@ def row_y(row):
 
 
 def bank_value(column, row):
-    if row in UPPER_BLOCK:
-        return UPPER_BLOCK[row][column]
-    value = UPPER_BLOCK[ROWS - 1 - row][COLUMNS - 1 - column]
+    if row in UPPER_ROWS:
+        return UPPER_BLOCK[ROWS - 2 - row][column]
+    value = UPPER_BLOCK[row - 1][COLUMNS - 1 - column]
     return 0 if value == HALF else value
 
 
 # left side: arm node bus, joined to column 0 in every core row, and the resistor at the centre row
 MESH_BUS = (-6.39, -1.45)
-MESH_SPAN = (row_y(1) - PLATE, row_y(21) + PLATE)
+MESH_SPAN = (row_y(1) - PLATE, row_y(ROWS - 2) + PLATE)
 RESISTOR_X = MESH_BUS[0] - 0.835
 BUS_A_EDGE = RESISTOR_X - 0.835
 
 # right side: bottom plate sheet, topvia1 up to the bus that takes the arm's bottom net
 FACE = (column_x(COLUMNS) - PLATE, 16.5)
 SHEET_SPAN = (row_y(FIXED_ROWS[0]) - RING, row_y(FIXED_ROWS[-1]) + RING)
-HALF_PARTNER = (COLUMNS, 18)
+HALF_PARTNER = (COLUMNS, UPPER_ROWS[0])
 
 # bank switch nodes leave on metal3 tracks under the array, one per bit, each from metal4 stubs
 TRACK_X = {3: 1.0, 4: 3.0, 2: 5.15, 1: 7.78, 0: 9.9, HALF: 11.0}
@@ -157,11 +165,12 @@ TRACK_WIDTH = 0.3
 
 # switch zones beyond the dummy rows, the lower one a mirror image: substrate tie, switches of bits 3 to 0,
 # the five gate lines, the bit 4 switch, a second tie, and in the upper zone the bias resistors
-ZONE = {"tie": 38.2, "row1": 39.6, "row2": 45.8, "tie2": 48.4}
-GATE_LINE = [42.7 + 0.5 * bit for bit in range(5)]
+DUMMY_Y = row_y(DUMMY_ROWS[1])
+ZONE = {"tie": DUMMY_Y + 2.12, "row1": DUMMY_Y + 3.52, "row2": DUMMY_Y + 9.72, "tie2": DUMMY_Y + 12.32}
+GATE_LINE = [DUMMY_Y + 6.62 + 0.5 * bit for bit in range(5)]
 ROW1 = [(3, -1.2), (2, 3.98), (1, 7.12), (0, 9.24)]
 ROW2 = [(4, -1.2)]
-BIAS_Y = [50.6 + 1.6 * index for index in range(6)]
+BIAS_Y = [DUMMY_Y + 14.52 + 1.6 * index for index in range(6)]
 BIAS_ORDER = [4, 3, 2, 1, 0, HALF]
 BIAS_LENGTH = 50.0
 UPPER_END = BIAS_Y[-1] + 1.0
@@ -197,7 +206,7 @@ def draw_array(frame):
 
     # arm node: rows bridged on topmetal1 and joined at the left bus
     frame.box(TOPMETAL1, MESH_BUS[0], MESH_SPAN[0], MESH_BUS[1], MESH_SPAN[1])
-    for row in range(1, 22):
+    for row in range(1, ROWS - 1):
         y = row_y(row)
         frame.box(TOPMETAL1, MESH_BUS[1] - 0.01, y - PLATE, column_x(COLUMNS - 1), y + PLATE)
 
@@ -243,7 +252,7 @@ def track_span(value):
     """Lowest and highest y of a bit's track: from its switch in the lower zone to its bias resistor."""
     low = -(ZONE["row2"] + 1.5 + 0.2) if value == 4 else -(ZONE["row1"] + 0.5 + 0.2)
     if value == HALF:
-        low = row_y(18) + LANES[COLUMNS - 1] - 0.2
+        low = row_y(UPPER_ROWS[0]) + LANES[COLUMNS - 1] - 0.2
     return low, BIAS_Y[BIAS_ORDER.index(value)] + 0.4
 
 
@@ -350,7 +359,7 @@ def draw_arm(frame, name, outward, trunk, arm_x):
 # block floorplan: an upper lane holds i_p and q_n, the lower lane is its image through the centre and holds
 # i_n and q_p, so the i pair and the q pair share one centroid. each lane reads, from the left, the input
 # bus, a resistor and its array, the mid bus, a resistor and its array, the other input bus.
-LANE_Y = 50.0
+LANE_Y = ZONE["tie2"] + 1.6
 ARM_X = (-22.32, 18.08)
 MID_BUS = (ARM_X[0] + FACE[0], ARM_X[1] + BUS_A_EDGE)
 INPUT_WIDTH = 10.0
