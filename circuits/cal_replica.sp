@@ -3,7 +3,51 @@
 * one copy of a filter capacitor without its half step
 * a bit switched out is shorted to vss, so it adds nothing, as an off unit adds nothing to the filter's q/i ratio
 .subckt replica_copy vc on4 on3 on2 on1 on0 off4 off3 off2 off1 off0 vss
-xcf vc vss cap_cmim w=12u l=12u ; the filter's fixed capacitor
+
+* fixed capacitor, in the filter's bank units
+xcf0 vc vss cap_cmim w=1.62u l=1.62u ; as many as in the filter's fixed capacitor, ppf_fixed
+xcf1 vc vss cap_cmim w=1.62u l=1.62u
+xcf2 vc vss cap_cmim w=1.62u l=1.62u
+xcf3 vc vss cap_cmim w=1.62u l=1.62u
+xcf4 vc vss cap_cmim w=1.62u l=1.62u
+xcf5 vc vss cap_cmim w=1.62u l=1.62u
+xcf6 vc vss cap_cmim w=1.62u l=1.62u
+xcf7 vc vss cap_cmim w=1.62u l=1.62u
+xcf8 vc vss cap_cmim w=1.62u l=1.62u
+xcf9 vc vss cap_cmim w=1.62u l=1.62u
+xcf10 vc vss cap_cmim w=1.62u l=1.62u
+xcf11 vc vss cap_cmim w=1.62u l=1.62u
+xcf12 vc vss cap_cmim w=1.62u l=1.62u
+xcf13 vc vss cap_cmim w=1.62u l=1.62u
+xcf14 vc vss cap_cmim w=1.62u l=1.62u
+xcf15 vc vss cap_cmim w=1.62u l=1.62u
+xcf16 vc vss cap_cmim w=1.62u l=1.62u
+xcf17 vc vss cap_cmim w=1.62u l=1.62u
+xcf18 vc vss cap_cmim w=1.62u l=1.62u
+xcf19 vc vss cap_cmim w=1.62u l=1.62u
+xcf20 vc vss cap_cmim w=1.62u l=1.62u
+xcf21 vc vss cap_cmim w=1.62u l=1.62u
+xcf22 vc vss cap_cmim w=1.62u l=1.62u
+xcf23 vc vss cap_cmim w=1.62u l=1.62u
+xcf24 vc vss cap_cmim w=1.62u l=1.62u
+xcf25 vc vss cap_cmim w=1.62u l=1.62u
+xcf26 vc vss cap_cmim w=1.62u l=1.62u
+xcf27 vc vss cap_cmim w=1.62u l=1.62u
+xcf28 vc vss cap_cmim w=1.62u l=1.62u
+xcf29 vc vss cap_cmim w=1.62u l=1.62u
+xcf30 vc vss cap_cmim w=1.62u l=1.62u
+xcf31 vc vss cap_cmim w=1.62u l=1.62u
+xcf32 vc vss cap_cmim w=1.62u l=1.62u
+xcf33 vc vss cap_cmim w=1.62u l=1.62u
+xcf34 vc vss cap_cmim w=1.62u l=1.62u
+xcf35 vc vss cap_cmim w=1.62u l=1.62u
+xcf36 vc vss cap_cmim w=1.62u l=1.62u
+xcf37 vc vss cap_cmim w=1.62u l=1.62u
+xcf38 vc vss cap_cmim w=1.62u l=1.62u
+xcf39 vc vss cap_cmim w=1.62u l=1.62u
+xcf40 vc vss cap_cmim w=1.62u l=1.62u
+xcf41 vc vss cap_cmim w=1.62u l=1.62u
+xcf42 vc vss cap_cmim w=1.62u l=1.62u
 
 * bit 0
 xc0_0 t0 vss cap_cmim w=1.62u l=1.62u ; the filter's bank unit
@@ -56,12 +100,6 @@ xc4_15 t4 vss cap_cmim w=1.62u l=1.62u
 xs4 vc on4 t4 vss sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u
 xg4 t4 off4 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u
 
-* switch nodes
-xw0 t0 vss cparasitic c=0.2f
-xw1 t1 vss cparasitic c=0.4f
-xw2 t2 vss cparasitic c=0.8f
-xw3 t3 vss cparasitic c=1.6f
-xw4 t4 vss cparasitic c=3.2f
 .ends replica_copy
 
 * ten filter resistor units in series
@@ -151,8 +189,5 @@ xstring14 s14 vss vss replica_string
 * vr holds about the bank's capacitance so comparator kickback is common mode
 xcvr vr vss cap_cmim w=30u l=30u ; 1.35 pf, near the five copies at mid code
 
-* wire loads
-xw_vc vc vss cparasitic c=10f
-xw_vr vr vss cparasitic c=10f
 .ends cal_replica
 

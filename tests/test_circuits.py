@@ -5,14 +5,22 @@ import pytest
 
 CIRCUITS = Path(__file__).resolve().parents[1] / "circuits"
 RESISTOR_UNIT = "rppd w=4u l=1.27u"
-FIXED_CAP = "cap_cmim w=12u l=12u"
 BANK_UNIT = "cap_cmim w=1.62u l=1.62u"
-HALF_STEP = "cap_cmim w=1.14u l=1.14u"
+BITS = 5
 
 
 def devices(name):
     text = (CIRCUITS / f"{name}.sp").read_text()
     lines = [re.sub(r"\s*;.*", "", line).strip() for line in text.replace("\n+", " ").splitlines()]
+    return [line for line in lines if line and line[0] in "xX"]
+
+
+def subcircuit(name, subckt):
+    """Device lines of one subcircuit of circuits/NAME.sp."""
+    text = (CIRCUITS / f"{name}.sp").read_text()
+    match = re.search(rf"(?ims)^\.subckt\s+{subckt}\s[^\n]*\n(.*?)^\.ends", text)
+    assert match, f"{subckt} not in {name}.sp"
+    lines = [re.sub(r"\s*;.*", "", line).strip() for line in match.group(1).replace("\n+", " ").splitlines()]
     return [line for line in lines if line and line[0] in "xX"]
 
 
@@ -27,21 +35,42 @@ def count(lines, text):
     return sum(text in line for line in lines)
 
 
+def instances(lines, subckt):
+    return sum(line.split()[-1].lower() == subckt for line in lines)
+
+
+def fixed_units():
+    lines = subcircuit("ppf", "ppf_fixed")
+    assert lines and all(BANK_UNIT in line for line in lines)
+    return len(lines)
+
+
 def test_filter_units():
-    lines = devices("ppf")
+    lines = subcircuit("ppf", "ppf")
     assert count(lines, RESISTOR_UNIT) == 4
-    assert count(lines, FIXED_CAP) == 4
-    assert count(lines, HALF_STEP) == 4
-    assert count(lines, BANK_UNIT) == 31
+    assert instances(lines, "ppf_fixed") == 4
+    assert instances(lines, "ppf_half") == 4
+    assert instances(lines, "ppf_bank") == 4
+    assert fixed_units() > 0
+    assert count(subcircuit("ppf", "ppf_half"), BANK_UNIT) == 2
+    assert count(subcircuit("ppf", "ppf_bank"), BANK_UNIT) == 2**BITS - 1
 
 
 def test_replica_copies_the_filter_units_without_the_half_step():
-    lines = devices("cal_replica")
-    resistors = [line for line in lines if " rppd " in line]
-    assert resistors and all(RESISTOR_UNIT in line for line in resistors)
-    assert count(lines, FIXED_CAP) == 1
-    assert count(lines, BANK_UNIT) == 31
-    assert count(lines, HALF_STEP) == 0
+    copy = subcircuit("cal_replica", "replica_copy")
+    fixed = [line for line in copy if line.split()[1:3] == ["vc", "vss"] and BANK_UNIT in line]
+    assert len(fixed) == fixed_units()
+    assert count(copy, BANK_UNIT) == fixed_units() + 2**BITS - 1
+    assert count(copy, "cap_cmim") == count(copy, BANK_UNIT)
+
+    string = subcircuit("cal_replica", "replica_string")
+    assert count(string, RESISTOR_UNIT) == len(string) == 10
+
+    top = subcircuit("cal_replica", "cal_replica")
+    assert instances(top, "replica_copy") == 5
+    assert instances(top, "replica_string") == 15
+    assert count(top, " rppd ") == 0
+    assert not re.search(r"(?i)cparasitic", (CIRCUITS / "cal_replica.sp").read_text())
 
 
 @pytest.mark.parametrize("path", sorted(CIRCUITS.glob("*.sp")), ids=lambda path: path.stem)
