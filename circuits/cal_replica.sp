@@ -167,7 +167,7 @@ xcopy3 vc on4 on3 on2 on1 on0 off4 off3 off2 off1 off0 vss replica_copy
 xcopy4 vc on4 on3 on2 on1 on0 off4 off3 off2 off1 off0 vss replica_copy
 
 * scale capacitor, restores the filter's step to fixed ratio, which the switch junctions of the copies raise
-xcscale vc vss cap_cmim w=8.8u l=8.8u ; 118 fF
+xcscale vc vss cap_cmim w=5.1u l=5.1u ; 40 fF
 
 * resistor, 150 filter units in series, set with the scale capacitor so the search lands on the filter's nearest code at every corner
 xstring0 vr s1 vss replica_string

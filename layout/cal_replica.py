@@ -12,7 +12,7 @@ output = globals().get("output", "build/gds/cal_replica.gds")
 FIXED_UNITS = 43
 
 # side of the scale capacitor in um, retuned after extraction with xcscale in circuits/cal_replica.sp
-SCALE_SIDE = 8.8
+SCALE_SIDE = 5.1
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
