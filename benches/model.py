@@ -40,6 +40,7 @@ def block_deck(run, name, title, pins, control):
         f'.include "{ROOT}/benches/lib/mixer.sp"',
         f'.include "{ROOT}/benches/lib/sources.sp"',
         f".param vdd_dig={run.vdd_dig}",
+        bench.OP_OPTIONS,
         f'.include "{ROOT}/model/blocks/{name}.sp"',
         *pins,
         ".control",

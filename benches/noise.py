@@ -23,9 +23,9 @@ MIXER = ["xmix"]
 
 
 def noise_deck(run, code):
-    # the default sparse solver, because klu breaks .noise
     lines = bench.frame(run, "shuvm output noise", bench.HOLD)
-    lines += [bench.OP_OPTIONS]
+    # the sparse solver in place of the header's klu, which breaks .noise
+    lines += [bench.OP_OPTIONS + " sparse"]
     lines += bench.state_pins(SETTINGS["state0"], run.vdd_dig)
     lines += bench.held_inputs(run.vdd_dig)
     lines += [".control", *bench.idle_logic(run.vdd_dig), *bench.hold_code(code, run.vdd_dig)]

@@ -280,3 +280,95 @@ small decks of the kit's models. Each case was then set against the runs of the 
      - Not changed. The CS drain margin that vst sets is printed by the vga bench at every corner
        (``vds_margin_min_v``, 0.074 V in the worst sample at ss_hot in the CI run of commit 44c058e) and the gain rows hold.
      - ``vds_margin_min_v`` of the vga bench; rows ``peak_gain`` and ``peak_gain_mismatch``
+
+Review of the landed design
+---------------------------
+
+The landed design (VGA core extracted, every other block schematic) was read as netlists and run at cases that
+CI did not hold: mismatch with other seeds at other corners, crossings the project had not run, a state change,
+the noise, and the README's first command on a fresh clone. The plan's new section (the front end drawn, fast
+state changes, a second channel) was then reviewed against the specification and the whole plan, by reading and
+hand calculation (N1 to N6). Each case below has the run that now covers it. Figures after a fix come from the CI
+run named in the README's results unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1, N1
+     - serious
+     - A change from state 0 to state 8 at tt charges 62 gate lines of 40 fF from vst, whose reservoir is 4 pF.
+       vst fell from 0.935 to 0.623 V and recovered through the one reference diode and its 5.4 kohm, with a
+       time constant near 58 ns, so the output came within 0.2 dB and 2 degrees of its final vector only 124 ns
+       after the change. A larger reservoir alone is slower.
+     - Eight copies of the reference (PMOS copy, diode and 5.4 kohm) sit in parallel on vst, for 0.5 mA more.
+       vst dips by about 177 mV at tt and the slowest node is inside its band STATE_SETTLING_TT ns after the
+       change, STATE_SETTLING_WORST ns at the worst corner. The change that flips only the sign bits moves no
+       node of vst or the tails.
+     - settling bench, project row ``state_settling`` (100 ns) at every corner; ``make settling-carrier``
+       records the output itself at tt (``doc/settling_carrier.csv``)
+   * - L2
+     - moderate
+     - ``make modulator`` failed on a fresh clone (no GDS of the VGA core), and once the GDS existed it ran the
+       six mismatch samples of the new rows, 16 CPU-minutes for one nominal table.
+     - The target builds the logic and every GDS first and runs the top bench at tt with no samples. ``.ci/run``
+       runs it beside the sign-off.
+     - ``.ci/run``
+   * - L3, N3
+     - moderate, serious
+     - The diagonal states sat 1.4 to 1.9 dB below the axis states, so the RMS gain error had the least margin
+       of any row (0.49 dB). A table derived at tt alone would leave 0.29 dB at the corner with the largest
+       deficit.
+     - A fixed steering table (``shuvm/steering.py``) chooses for each state the code pair nearest a common
+       circle under a model of the summing node's loading whose two terms (units on, and on times off units of
+       each VGA) take the middle of the range fitted at the four corners. A first model with the units on alone
+       fitted the law's states but gave a table that worsened the phase error (Design failures, Steering table
+       from the units that are on). The unit's output conductance was not changed. The axis states now run at
+       code 30, about 0.3 dB below the code-31 gain. RMS gain error RMS_GAIN_WORST dB at the worst corner and
+       RMS_GAIN_MISMATCH dB over the samples, RMS phase error RMS_PHASE_WORST degrees at the worst corner.
+     - rows ``rms_gain_error``, ``rms_gain_error_mismatch``, ``rms_phase_error``, ``rms_phase_error_mismatch``;
+       ``tests/test_steering.py``
+   * - L4
+     - moderate
+     - The noise figure was not reported.
+     - A noise bench runs .noise on the ac deck at the code nearest the balance, at states 0, 4 and 8 and at
+       codes 31, 15 and 7 of the I VGA, with the mixer input's own devices left out and the two 50 ohm source
+       resistors as the reference. It fails if the filter's rppd units make no noise. The figure is an estimate
+       from .noise, which holds because nothing is clocked once cal_done is high.
+     - project row ``noise_figure`` (stretch) at tt and ss_hot
+   * - N2
+     - serious
+     - At wcs passives the schematic filter balanced near code 2.4, and mismatch samples balance up to about
+       1.4 LSB lower, so a 2 LSB range-margin row fails before wiring is added. The drawn filter then moved the
+       balance about 9 codes lower again, below the bank at the slow corners.
+     - The fixed capacitor went from 52 to 43 units an arm, which puts the extracted balance at 4.4, 12.8 and
+       26.9 at the slow corners, tt and ff_cold (``signoff run signoff/ppf.toml``). The replica's copies follow
+       the count (``tests/test_circuits.py``) and its scale capacitor went from 118 to 40 fF, not its resistor
+       count. The search then lands within -2.4 and +1.0 LSB of the balance over the corners: the replica's
+       extracted wiring does not scale with the MIM corner as the filter's does, which leaves ff_cold below
+       the others (Design failures, Replica tracking once drawn).
+     - project row ``trim_range_margin`` over the iq bench's six samples at every corner; rows
+       ``iq_imbalance`` and ``iq_imbalance_mismatch``
+   * - N4
+     - moderate
+     - One LSB is 1.45 ohm in a 100 ohm arm, and capacitance-only extraction sees no resistance.
+     - ``layout/ppf.py`` computes the arm wiring that the replica does not copy from the drawn squares and
+       fails at 0.3 ohm or more. Each arm has 0.154 ohm (README, Layout).
+     - ``make gds``
+   * - N5
+     - moderate
+     - shuvm_ch holds the bias block but has no port for the charge pump's reference.
+     - Part of the second channel, which is not built yet; listed in ``signoff/pending``.
+     - the two-channel bench, when built
+   * - N6
+     - moderate
+     - A carrier transient needs steps of about 10 ps, so four cases at four corners do not fit in CI.
+     - In CI the settling bench bounds vst, the tails and the CS gates without the carrier, each against the
+       band in which an ac run shows the output within 0.2 dB and 2 degrees. ``make settling-carrier`` runs the
+       same changes with the carrier at tt and records them.
+     - settling bench; ``doc/settling_carrier.csv``

@@ -151,9 +151,9 @@ Tail and supply paths over their current density
 State changes and the steering table
 ------------------------------------
 
-Figures in this part come from ``signoff sim signoff/shuvm.toml`` runs of the settling and top benches at single
-corners on the working trees between commits fe5c4bd and 715c73f, with the VGA core extracted and the other blocks
-schematic.
+Figures in this part come from ``signoff sim signoff/shuvm.toml`` runs of single benches at single corners on the
+working trees between commits fe5c4bd and 715c73f, with the VGA core extracted and the other blocks schematic, and
+from there to commit 5b0f793 for the last two notes, with the whole RF path extracted.
 
 Steering bias starved by a state change
    A change from state 0 to state 8 at tt moves 62 units from one gate line to the other, and each rising line
@@ -163,9 +163,9 @@ Steering bias starved by a state change
    and 40 ns at ss_cold. The copies draw 0.5 mA more.
 
 Transient stopped by the KLU solver
-   KLU took a third off each operating point of the ac decks at tt, but it stopped the settling transient with a
-   timestep too small at the edge that pulls en low, and at ss_cold its operating points were slower than the
-   default solver's. No deck uses it.
+   KLU took a third off each operating point of the ac decks at tt on the landed design, but it stopped the
+   settling transient with a timestep too small at the edge that pulls en low. The transient was run with the
+   default solver until the front end was drawn (Slow transients of the drawn front end).
 
 Operating points with the replica floating
    The ac decks held every calibration output low, so the replica capacitor floated with the reset switch off.
@@ -182,6 +182,24 @@ Steering table from the units that are on
    states cannot tell apart from the first term. With both terms the fit holds within 0.04 dB on the law's
    states and on the table's, and the table gives 0.59 degrees and 0.15 dB at tt and 0.77 degrees and 0.11 dB
    at ss_cold.
+
+Slow transients of the drawn front end
+   With the filter, switches and replica extracted, the calibration transient at tt took 279 s against 85 s
+   with the VGA core alone, the supply deck 286 s and the compression deck 778 s, because the extraction adds
+   about 2,300 capacitors, 1,336 of them in the replica. KLU took the calibration transient to 131 s, but its
+   operating point failed on a singular matrix at a dummy unit of the filter, whose plates float, and fell back
+   to a transient operating point. The dummy rows of the filter and the replica float by design, so every
+   simulation of the macro now gives each node 1 tohm to ground, and KLU then solves the calibration transient
+   in 106 s with the same code. The noise deck keeps the default solver.
+
+Replica tracking once drawn
+   With the filter and the replica extracted and the scale capacitor at 118 fF, the search landed 2.4, 3.1, 2.0
+   and 5.4 LSB below the balance at tt, ss_cold, ss_hot and ff_cold, and the trimmed imbalance reached 0.59 dB
+   at ss_cold. The replica's drawn wiring adds about 290 fF at vc, 59 fF a copy against about 40 fF on each
+   filter arm, and this part does not scale with the MIM corner as the units do. A 40 fF scale capacitor takes
+   the search to +0.6, +0.9, +1.0 and -2.4 LSB (trimmed imbalance 0.10, 0.18, 0.19 and 0.24 dB), which is the
+   middle of the range in dB, because one LSB is worth about half as much at ff_cold as at the slow corners.
+   The replica's resistor count was not changed.
 
 Model
 -----
