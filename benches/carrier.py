@@ -7,6 +7,7 @@ import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from types import SimpleNamespace
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -71,12 +72,14 @@ def judge(run, name, final, bands):
         _, source = settling.envelope(times, wave["v(rf_in_p)"] - wave["v(rf_in_n)"], bench.FREQUENCY)
         settled, _ = settling.output_settling_time(centres, output, source, CHANGE, CHANGE + WINDOW - 1e-9,
                                                    FINAL_SPAN)
+        # the nodes carry the carrier too, so each is judged on its mean over four periods
         bound = 0.0
         for node, probe in nodes.NODES.items():
             band = bands[node.replace("_n", "_p")]
             if np.isfinite(band):
-                bound = max(bound, settling.settling_time(times, wave[f"v({probe})"], final[node], band, CHANGE,
-                                                          CHANGE + WINDOW))
+                centres_dc, level = settling.running_mean(times, wave[f"v({probe})"], 4 / bench.FREQUENCY)
+                bound = max(bound, settling.settling_time(centres_dc, level, final[node], band, CHANGE,
+                                                          centres_dc[-1]))
     except ValueError as error:
         raise bench.BenchError(f"{name}: {error}") from None
     ratio = output / source
@@ -85,7 +88,6 @@ def judge(run, name, final, bands):
 
 def measure(run):
     finals, bands = nodes.read_finals(run.simulate("final", nodes.final_deck(run)))
-    target = {setting_enable: index for index, setting_enable in enumerate(nodes.targets())}
     work = changes()
 
     def simulate(change):
@@ -94,7 +96,12 @@ def measure(run):
 
     with ThreadPoolExecutor(PARALLEL) as pool:
         list(pool.map(simulate, work))
+    return judge_all(run, finals, bands)
 
+
+def judge_all(run, finals, bands):
+    target = {setting_enable: index for index, setting_enable in enumerate(nodes.targets())}
+    work = changes()
     figures = {}
     print("change                           output_ns  node_bound_ns")
     for name, _, after in work:
@@ -114,5 +121,19 @@ def measure(run):
     return figures
 
 
+def rejudge(folder):
+    """The figures again from the decks' output in a finished run folder, without simulating."""
+    run = SimpleNamespace(folder=Path(folder))
+    finals, bands = nodes.read_finals((run.folder / "final.log").read_text(errors="replace"))
+    bench.report(judge_all(run, finals, bands))
+
+
 if __name__ == "__main__":
-    bench.main(measure)
+    if len(sys.argv) == 2:
+        try:
+            rejudge(sys.argv[1])
+        except (OSError, bench.BenchError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            sys.exit(1)
+    else:
+        bench.main(measure)

@@ -114,3 +114,19 @@ def output_settling_time(times, output, reference, start, stop, final_span, gain
         return 0.0, final
     last = np.nonzero(outside)[0][-1]
     return float(min(times[last + 1], stop) - start) if last + 1 < times.size else float(stop - start), final
+
+
+def running_mean(times, values, span, step=None):
+    """A record averaged over a sliding window of the given span, on a uniform grid, to take a carrier off a dc
+    level. Returns the window centres and the means."""
+    times = finite_array(times, "times", minimum=2)
+    values = finite_array(values, "values", length=times.size)
+    if np.any(np.diff(times) <= 0) or not span > 0:
+        raise ValueError("times must rise and the span must be positive")
+    step = step or span / 32
+    grid = np.arange(times[0], times[-1], step)
+    window = int(round(span / step))
+    if grid.size < window or window < 1:
+        raise ValueError("the record is shorter than one window")
+    total = np.concatenate(([0], np.cumsum(np.interp(grid, times, values))))
+    return grid[:grid.size - window + 1] + (window - 1) * step / 2, (total[window:] - total[:-window]) / window

@@ -89,3 +89,15 @@ def test_drawn_block_run_on_its_schematic_fails(tmp_path):
 def test_drawn_block_without_its_run_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         figures.drawn_blocks(tmp_path, "a test run", tmp_path / "blocks.rst")
+
+
+def test_steering_rows_list_the_product_table(tmp_path):
+    from shuvm import steering
+
+    figures.steering_rows(tmp_path / "steering.rst")
+    lines = (tmp_path / "steering.rst").read_text().splitlines()
+    start = lines.index("   * - 4")
+    entry = steering.table()[4]
+    assert lines[start + 1:start + 6] == ["     - 45", f"     - {entry.sign_i}", f"     - {entry.code_i}",
+                                          f"     - {entry.sign_q}", f"     - {entry.code_q}"]
+    assert sum(line.startswith("   * - ") for line in lines) == 33

@@ -142,3 +142,16 @@ def test_output_window_outside_the_record_fails():
     times = np.linspace(0, 100e-9, 101)
     with pytest.raises(ValueError):
         settling.output_settling_time(times, np.ones(101), np.ones(101), 20e-9, 200e-9, 20e-9)
+
+
+def test_running_mean_takes_the_carrier_off_a_step():
+    times, values = carrier(0.05, 0.0)
+    level = np.where(times < 10e-9, 0.9, 0.6)
+    centres, mean = settling.running_mean(times, values + level, 4 / 5.8e9)
+    assert np.allclose(mean[centres < 9e-9], 0.9, atol=1e-3)
+    assert np.allclose(mean[centres > 11e-9], 0.6, atol=1e-3)
+
+
+def test_running_mean_of_a_short_record_fails():
+    with pytest.raises(ValueError):
+        settling.running_mean([0, 1e-12, 2e-12], [0, 0, 0], 1e-9)

@@ -110,16 +110,20 @@ Both set up a virtual environment in `.venv` first. `.ci/run` installs what is m
 | cal_done | out | high once the search has finished and the calibration circuit is off |
 | trim[4:0] | out | the capacitor bank code, for a second channel sharing the calibration |
 
-## Steering law
+## Steering table
 
-State k of 32 has angle k x 11.25 degrees. With full scale r = 31, code_i = round(r |cos|) and
-code_q = round(r |sin|), and each sign bit is set where the rounded component is negative. Q leads I by 90
-degrees. The law lives in `shuvm/steering.py`.
+State k of 32 has angle k x 11.25 degrees. The plain law takes code_i = round(31 |cos|) and code_q = round(31 |sin|),
+with each sign bit set where the rounded component is negative, and Q leads I by 90 degrees. Each output unit that
+is on loads the summing node, and more so while other units of its VGA are off, so the law's diagonal states came
+out 1.4 to 1.9 dB below its axis states. The product's table (`shuvm/steering.py`, `steering.table()`) therefore
+chooses for each state the code pair that lands nearest a common circle under a two-term model of that loading,
+taken at the middle of the range fitted at the four corners. The axis states run at code 30 and the diagonals at
+24 and 24. Every bench uses this table, and `doc/datasheet.rst` lists it.
 
 ## Calibration
 
 The replica is a string of 150 copies of the filter's resistor unit and five copies of the filter's fixed
-capacitor and bank units, plus a 118 fF scale capacitor. Each filter capacitor also holds half an LSB that the
+capacitor (43 bank units) and bank units, plus a 40 fF scale capacitor, all drawn from the filter's own unit cells. Each filter capacitor also holds half an LSB that the
 replica lacks, so the search, which keeps the largest code whose replica RC is below the clock period, lands on
 the filter's nearest code at tt. The replica does not track the filter exactly over the corners: the search ends
 about 0.6 LSB above the balance code at ss_cold and ss_hot and 0.4 LSB below it at ff_cold. A trial takes four
