@@ -65,8 +65,7 @@ drivers, the pump and the comparator have no layout.
 
 The trim residual follows the passives, not the transistors: the replica's drawn wiring does not scale with the
 MIM corner as the filter's does (Design failures, Replica tracking once drawn). Peak gain at ss_bcs keeps 0.99 dB
-to its limit, the least of any crossing, because hot slow transistors meet the lowest filter loss only at the
-bank's upper end.
+to its limit, the least of any crossing, where hot slow transistors give the VGAs their least transconductance.
 
 Bench figures
 -------------
