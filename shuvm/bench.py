@@ -179,7 +179,7 @@ def logic_wrapper(run, vvp):
 
 
 def calibration_deck(run, vvp, setting):
-    stop = RESET_TIME + (BITS * TRIAL_PERIODS + SYNCHRONISER_PERIODS + 4) * PERIOD
+    stop = RESET_TIME + (BITS * TRIAL_PERIODS + SYNCHRONISER_PERIODS + 2) * PERIOD
     lines = frame(run, "shuvm calibration through the search", logic_wrapper(run, vvp))
     lines += state_pins(setting, run.vdd_dig)
     lines += [

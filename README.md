@@ -148,13 +148,14 @@ its timing, is in `doc/datasheet.rst`.
 | file | block |
 |---|---|
 | `circuits/shuvm.sp` | top level with the search logic as an instance, output coupling capacitors, wire loads between blocks |
-| `circuits/ppf.sp` | RC-CR polyphase filter with a 5-bit bank on each capacitor, input coupling, bias at vcm |
-| `circuits/qsw.sp` | transfer-gate crossbar for the path polarity, dummy loads, coupling into the VGA gates |
-| `circuits/vga_core.sp` | both VGAs and the summing node, the only drawn block (`layout/vga_core.py`) |
+| `circuits/ppf.sp` | RC-CR polyphase filter with a 5-bit bank on each capacitor, input coupling, bias at vcm (drawn, `layout/ppf.py`) |
+| `circuits/qsw.sp` | transfer-gate crossbar for the path polarity, dummy loads, coupling into the VGA gates (drawn, `layout/qsw.py`, placed twice) |
+| `circuits/vga_core.sp` | both VGAs and the summing node (drawn, `layout/vga_core.py`) |
 | `circuits/vga_bias.sp` | a driver pair for each code bit between the steering bias and vss, gate-line capacitors |
-| `circuits/bias.sp` | mirrors of ibias, the CS gate and steering bias references of both VGAs, the switch common mode |
+| `circuits/bias.sp` | mirrors of ibias, the CS gate reference and the eight-copy steering bias reference of both VGAs, the switch common mode |
 | `circuits/ind_ct.sp` | centre-tapped inductor model, Q = 10 at 5.8 GHz (the PDK has no inductor model) |
-| `circuits/cal_cp.sp`, `cal_replica.sp`, `cal_cmp.sp` | charge pump, RC replica, StrongARM comparator with SR latch |
+| `circuits/cal_replica.sp` | RC replica from the filter's unit cells (drawn, `layout/cal_replica.py`) |
+| `circuits/cal_cp.sp`, `cal_cmp.sp` | charge pump, StrongARM comparator with SR latch |
 | `rtl/cal_search.sv` | binary search, run inside ngspice through d_cosim and Icarus (`benches/lib/cal_search.sp`) |
 | `model/shuvm.va` | Verilog-A model of the whole modulator, compiled by OpenVAF; `model/fit.py` fits it from block runs |
 | `tb/cal_search_tb.sv`, `tb/cal_search_reset_tb.sv` | self-checking testbench and reset test of the search in Icarus |
