@@ -8,9 +8,11 @@ their currents into one centre-tapped inductor. Gain and phase are set independe
 11.25 degrees. At start-up a binary search trims a 5-bit capacitor bank in the filter against the reference clock,
 so that I and Q leave the filter with equal amplitude, and then powers the calibration down.
 
-The macro uses only the kit's sg13_lv MOS devices, rppd resistors and cap_cmim capacitors. The VGA pair and its
-summing node form the one drawn block. The inductor is a model with a Q of 10, and every other block is simulated
-from its schematic with estimated wire loads.
+The macro uses only the kit's sg13_lv MOS devices, rppd resistors and cap_cmim capacitors. The RF path is drawn:
+the polyphase filter with its banks, the quadrant switch (placed twice), the VGA pair with its summing node, and
+the calibration replica built from the filter's own unit cells. The inductor is a model with a Q of 10. The bias
+block, the gate drivers, the charge pump and the comparator are simulated from their schematics, and the wires
+between blocks are estimated from the drawn block sizes.
 
 Block diagram
 -------------
@@ -78,9 +80,25 @@ Ports
      - out
      - the capacitor bank code, for a second receive channel that shares the calibration
 
-Digital inputs switch between vss and vdd. The state of angle k x 11.25 degrees takes code_i = round(31 abs(cos)),
-code_q = round(31 abs(sin)), and a sign bit wherever the rounded component is negative; Q leads I by 90 degrees.
-``shuvm/steering.py`` holds the table.
+Digital inputs switch between vss and vdd. Q leads I by 90 degrees, and a sign bit inverts its path. The code pair
+of each state comes from the steering table below.
+
+Steering table
+--------------
+
+Each output unit that is on loads the summing node, and more so while other units of the same VGA are off, because
+part of its drain conductance leaks into the tail, where the off units take it. With the plain law (code_i =
+round(31 abs(cos)), code_q = round(31 abs(sin))) the diagonal states therefore came out 1.4 to 1.9 dB below the
+axis states. The table chooses for each state the code pair whose vector lands nearest a common circle under the
+model H = (i + jq) / (1 + a n + b m), where n counts the units that are on and m sums, over both VGAs, the units
+on times the units off. The circle is the largest that every angle reaches, and a degree of phase error weighs as
+much as 0.2 dB of gain error in the choice. a = 0.00306 and b = 0.000425 are the middle of the range of the real
+parts fitted to the law's 32 states at the four corners (``python3 -m shuvm.steering`` on the top bench's logs).
+The imaginary parts change sign over the corners, so the table leaves them out. The axis states run at code 30,
+about 0.3 dB below the gain of code 31. ``shuvm/steering.py`` holds the table (``steering.table()``), and every
+bench uses it.
+
+.. include:: datasheet_steering.rst
 
 Operating conditions
 --------------------
@@ -151,7 +169,8 @@ from a 5.8 GHz radar receive channel on SG13G2 and from the corners and mismatch
      - CMOS transfer gates with zero drain-source voltage set through high-ohmic resistors, about 3 dB of loss
        (section III.B)
      - NMOS transfer gates held at a common mode of about 0.25 V, so that they keep their overdrive at 1.08 V,
-       with dummy paths that copy the VGA's gate load. The loss from the pins to the VGA gates is about 7 dB.
+       with dummy paths that copy the VGA's gate load. The loss from the pins to the VGA gates is about 8.5 dB with
+       the switch drawn.
    * - VGA
      - one cascode whose gain is set by analog control voltages, plus or minus 3.5 degrees over 20 dB (section
        III.C)
@@ -169,23 +188,27 @@ from a 5.8 GHz radar receive channel on SG13G2 and from the corners and mismatch
      - RMS phase error within 3 degrees and RMS attenuation error within 0.3 dB in simulation, at typical
        (section IV)
      - every row at four corners of process, supply and temperature, over mismatch where matching matters, with
-       the VGA core extracted from its layout
+       the RF path extracted from its layout
 
 Electrical characteristics
 --------------------------
 
-Every figure in this section and the next comes from the signoff run inside the CI run of commit 87aa3ec on a
-clean clone, at 5.8 GHz unless a frequency is given. The VGA core is simulated from its drawn layout with
-extracted capacitance and every other block from its schematic (extracted core in the table). Compression is
-measured with the extracted core as well, though the specification asks only for the schematic. Typical is the nominal
-tt run. Minimum and maximum are over tt, ss_cold, ss_hot and ff_cold and over the six fixed-seed mismatch samples
-at each corner that the row names. A figure after trim is taken at the code that the search found in the same
-run, and a figure before trim at the reset code 16.
+Every figure in this section and the next comes from the signoff run inside the CI run of commit e1bd111 on a
+clean clone, at 5.8 GHz unless a frequency is given. The VGA core, the filter, the quadrant switches and the
+replica are simulated from their drawn layouts with extracted capacitance, and the bias, the gate drivers, the
+charge pump and the comparator from their schematics (extracted RF path in the table). Compression is measured on
+the same netlist, though the specification asks only for the schematic. Typical is the nominal tt run. Minimum and
+maximum are over tt, ss_cold, ss_hot and ff_cold and over the six fixed-seed mismatch samples at each corner that
+the row names. A figure after trim is taken at the code that the search found in the same run, and a figure
+before trim at the reset code 16. The vga, model and noise benches set the bank to the code nearest the filter's
+balance from AC runs of the bank instead of running the search.
 
 .. include:: datasheet_table.rst
 
-The trim residual misses its project row in 4 of 24 mismatch samples, the worst 1.30 LSB at ff_cold, though the
-imbalance after trim stays within 0.19 dB. Five attempts to close it are recorded in ``doc/attempts/``.
+The trim residual misses its project row in 7 of 24 mismatch samples, six at ff_cold (worst 4.02 LSB) and one
+at tt (1.21 LSB), though the imbalance after trim stays within 0.40 dB. The drawn replica's wiring does not scale
+with the MIM corner as the filter's does, which leaves the search 2.4 LSB below the balance at ff_cold nominal.
+The attempts to close the residual are recorded in ``doc/attempts/``.
 
 The states are placed within one step of their angle and 3 dB of the mean gain at every corner. Rounding the
 codes of a smaller full scale keeps the phase to about 6 dB of back-off (full scale 15, 0.35 degrees RMS from
@@ -193,19 +216,179 @@ rounding alone) and costs 2.6 degrees RMS at full scale 7.
 
 .. figure:: datasheet_states.png
 
-   The 32 states after trim at tt and at ss_cold, the corner with the largest RMS phase error, with the linear
-   gain as radius. CI run of commit 87aa3ec, top bench, extracted core.
+   The 32 states after trim at tt and at the corner with the largest RMS phase error (tt itself in this run),
+   with the linear gain as radius. CI run of commit e1bd111, top bench, extracted RF path.
 
 .. figure:: datasheet_vga.png
 
-   Gain and phase of the I VGA over its code with the Q VGA at code 0, after trim, at three corners. CI run of
-   commit 87aa3ec, vga bench, extracted core.
+   Gain and phase of the I VGA over its code with the Q VGA at code 0, with the bank at the code nearest the
+   balance, at three corners. CI run of commit e1bd111, vga bench, extracted RF path.
 
 .. figure:: datasheet_trim.png
 
    Q over I at the VGA gates at 5.8 GHz over the trim code, from the filter and switch block runs of the model
-   bench (points, schematic) and the fitted model (lines). The reset code 16 gives the imbalance before trim and
-   the found code the one after. CI run of commit 87aa3ec, model bench.
+   bench (points, extracted RF path) and the fitted model (lines). The reset code 16 gives the imbalance before trim and
+   the found code the one after. CI run of commit e1bd111, model bench.
+
+State changes
+-------------
+
+Both VGAs take their steering bias from one node, vst. Each binary group always holds either its output or its
+dump gate line at vst, so every unit that a state change moves charges a 40 fF line from it. Eight copies of the
+reference (a PMOS copy, a diode-connected copy of one common-gate unit and its 5.4 kohm) sit in parallel on vst, so
+it recovers with a time constant near 7 ns. A change of the sign bits alone moves no gate line.
+
+The settling bench runs the changes below in one transient without the carrier, 150 ns apart, with the pins driven
+through 1 kohm with 0.2 ns edges. For each of vst, the four tails and the four CS gates, ac runs at the final state
+give the band within which the node may sit before the output moves by 0.2 dB or 2 degrees, from the output's
+change under a small dc current into that node. The settling time of a change is the time until every node stays
+inside its band. The project row holds it to 100 ns at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Change
+     - Pins
+   * - axis to the orthogonal axis, and back
+     - state 0 to state 8, then to state 0
+   * - axis to a diagonal
+     - state 0 to state 4
+   * - diagonal to the opposite diagonal
+     - state 4 to state 20, both sign bits
+   * - en rising into a diagonal
+     - en low at state 20, then high
+   * - one VGA alone
+     - the I VGA from code 24 to 0 with the Q VGA held at state 20's code
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - CI run of commit e1bd111, settling time (ns)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - axis to the orthogonal axis
+     - 31.9
+     - 40.1
+     - 37.6
+     - 25.4
+   * - and back
+     - 31.8
+     - 40.1
+     - 37.5
+     - 25.4
+   * - axis to a diagonal
+     - 21.6
+     - 27.2
+     - 24.5
+     - 18.2
+   * - diagonal to the opposite diagonal
+     - 0
+     - 0
+     - 0
+     - 0.2
+   * - en rising into a diagonal
+     - 29.2
+     - 36.2
+     - 32.8
+     - 24.8
+   * - one VGA alone, the other VGA's nodes
+     - 15.3
+     - 20.7
+     - 18.6
+     - 12.7
+   * - dip of vst after the first change (mV)
+     - 171
+     - 149
+     - 156
+     - 180
+
+The change from one axis to the other is the slowest at every corner, and the tails set its time. A change on
+one VGA alone moves the other VGA's tails and gates for 12.7 to 20.7 ns, because vst is shared.
+
+.. figure:: datasheet_settling.png
+
+   vst and one tail against their final levels after the change from state 0 to state 8 at tt and ss_cold.
+   CI run of commit e1bd111, settling bench, extracted RF path.
+
+``make settling-carrier`` runs the same changes at tt with a 5.8 GHz carrier of -20 dBm available power and 10 ps
+steps, and judges the output itself against its own final vector, since a transient's gain reads a few tenths of a
+dB below the ac gain. Each node is judged there on its mean over four carrier periods.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Change, at tt
+     - Output within 0.2 dB and 2 degrees (ns)
+     - Bound from the node bands (ns)
+   * - axis to the orthogonal axis
+     - 19.7
+     - 31.9
+   * - and back
+     - 20.1
+     - 31.8
+   * - axis to a diagonal
+     - 16.4
+     - 21.7
+   * - diagonal to the opposite diagonal
+     - 1.6
+     - 0
+   * - en rising into a diagonal
+     - 20.6
+     - 29.3
+   * - one VGA alone
+     - 13.8
+     - 15.3
+
+The node bands bound the output's settling in every change but the change of sign bits, where the output moves
+for 1.6 ns while the switches change over and no node leaves its band. The record is in
+``doc/settling_carrier.csv``, written by ``doc/carrier_record.py``.
+
+.. figure:: settling_carrier.png
+
+   The output against its final vector after each change at tt, with the carrier. The make settling-carrier run
+   on commit 9e67499, judged again by ``benches/carrier.py`` of commit 8628263, extracted RF path.
+
+Noise
+-----
+
+The noise bench runs .noise on the ac deck at the trim code nearest the balance. The noise figure is the output
+noise, less the noise of the mixer input's own devices, over the output noise of the two 50 ohm source resistors.
+It is an estimate from .noise, which holds because nothing in the macro is clocked once cal_done is high. The kit's
+rppd units make noise in it (body and end terms), and the bench fails if the filter's resistors make none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - CI run of commit e1bd111, noise figure (dB)
+     - tt
+     - ss_hot
+   * - state 0 (code_i 30)
+     - 18.3
+     - 20.1
+   * - state 4 (codes 24 and 24)
+     - 19.1
+     - 20.7
+   * - state 8 (code_q 30)
+     - 18.6
+     - 20.2
+   * - I VGA alone at code 31
+     - 18.2
+     - 19.9
+   * - I VGA alone at code 15
+     - 21.9
+     - 23.6
+   * - I VGA alone at code 7
+     - 26.1
+     - 27.9
+
+The noise figure rises by about 4 dB each time the code halves, as the VGA's gain falls and the noise behind it
+stays. The project row prints the worst of states 0, 4 and 8 and gates nothing.
 
 Calibration
 -----------
@@ -220,14 +403,15 @@ code. Five bits take 20 periods, 0.5 us at 40 MHz. Then cal_done rises and the c
 powered down.
 
 rst_n must stay low for at least 100 ns after power-up, because the replica's resistor node must settle before the
-first strobe. In the tt run below rst_n rises at 100 ns, when that node is at 0.301 V. It is at 0.317 V at the
-first strobe (227 ns) and within 0.5 mV of that at the four later ones, and cal_done rises at 664 ns with code 13.
-In the top bench of the same run the search found codes 13, 3, 3 and 26 at tt, ss_cold, ss_hot and ff_cold.
+first strobe. In the tt run below rst_n rises at 100 ns, when that node is at 0.295 V. It is at 0.317 V at the
+first strobe (227 ns) and within 0.7 mV of that at the four later ones, and cal_done rises at 664 ns with code 13.
+In the top bench of the same run the search found codes 13, 5, 5 and 24 at tt, ss_cold, ss_hot and ff_cold, where
+the filter balances at 12.40, 4.06, 4.02 and 26.37.
 
 .. figure:: datasheet_calibration.png
 
    Calibration transient at tt: the replica's resistor and capacitor nodes, and the charge, strobe, comparator
-   and cal_done lines. CI run of commit 87aa3ec, top bench, schematic with the search co-simulated in Icarus.
+   and cal_done lines. CI run of commit e1bd111, top bench, extracted RF path with the search co-simulated in Icarus.
 
 Behavioural model
 -----------------
@@ -262,57 +446,64 @@ is loaded by its next stage and simulated from the same netlists as the other be
      - resistance of the string, capacitance over the code, and the ramp and resistor voltages of one trial, for
        the trim code
 
-It then runs the calibration and the 32 states in transistors and in the model, and compares them.
+It then runs the 32 states in transistors and in the model at the code nearest the filter's balance, from AC runs
+of the bank, and the model once more at the code of its own search.
 
 .. list-table::
    :header-rows: 1
    :widths: 28 18 18 18 18
 
-   * - CI run of commit 87aa3ec
+   * - CI run of commit e1bd111
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
-   * - trim code, transistors / model
-     - 13 / 13
-     - 3 / 3
-     - 3 / 3
-     - 26 / 25
+   * - trim code, transistors (nearest the balance) / model's own search
+     - 12 / 13
+     - 4 / 5
+     - 4 / 5
+     - 26 / 23
    * - RMS phase error, transistors (deg)
-     - 0.497
-     - 0.930
-     - 0.874
-     - 0.579
-   * - RMS phase error, model (deg)
-     - 0.534
-     - 1.177
-     - 1.178
-     - 0.447
-   * - model against transistors at the transistors' code (deg)
-     - 0.038
-     - 0.247
-     - 0.304
-     - 0.132
+     - 1.006
+     - 0.657
+     - 0.671
+     - 0.967
+   * - RMS phase error, model at the same code (deg)
+     - 0.730
+     - 0.569
+     - 0.443
+     - 0.877
+   * - model against transistors at the same code (deg)
+     - 0.276
+     - 0.087
+     - 0.228
+     - 0.090
+   * - RMS phase error of the model at its own code (deg)
+     - 0.647
+     - 0.714
+     - 0.665
+     - 1.053
    * - worst RMS phase error from 5.725 to 5.875 GHz, model / transistors (deg)
-     - 1.45 / 1.25
-     - 2.16 / 1.91
-     - 2.25 / 1.94
-     - 1.12 / 1.11
+     - 1.26 / 1.59
+     - 1.46 / 1.29
+     - 1.22 / 1.25
+     - 1.62 / 1.46
    * - CPU time of the 32-state sweep, transistors over model
-     - 2097
-     - 1779
-     - 1611
-     - 1864
+     - 713
+     - 1307
+     - 1438
+     - 1588
 
-At ff_cold the model's threshold lies 0.06 LSB below the step to code 26, which the transistors' search took. The
-model agreement row (at most 1.5 degrees) compares the model at the transistors' own code. The RMS phase error of
-the model at its own code is held to the main row's 7 degrees by a project row, which a planted fault in the
+The model's own search lands one code above the balance at tt and the slow corners and three below it at
+ff_cold, where the transistors' search lands two below (top bench). The model agreement row (at most 1.5 degrees)
+compares the model and the transistors at the same code. The RMS phase error of the model at its own code is held
+to the main row's 7 degrees by a project row, and by a second one at tt alone, which a planted fault in the
 filter's high-pass resistor fails.
 
 .. figure:: datasheet_frequency.png
 
    RMS phase error of the 32 states from 5.725 to 5.875 GHz after trim, transistors (points) and model (lines),
-   at three corners. CI run of commit 87aa3ec, model bench, schematic with the VGA core extracted.
+   at three corners. CI run of commit e1bd111, model bench, extracted RF path.
 
 ``make model-record`` runs the model bench at tt and then the model alone at every trim code from 5 to 6.5 GHz,
 which takes too long for CI.
@@ -320,7 +511,7 @@ which takes too long for CI.
 .. figure:: model_record.png
 
    RMS phase error of the model over the 32 states against frequency and trim code at tt, from the parameters
-   fitted in the CI run of commit 87aa3ec (``doc/model_record.csv``). The lowest is 0.39 degrees at code 13 and
+   fitted in the CI run of commit 87aa3ec, before the front end was drawn (``doc/model_record.csv``). The lowest is 0.39 degrees at code 13 and
    5.775 GHz.
 
 Calibration logic
@@ -341,7 +532,7 @@ comparator's input constrained to the falling edge, and times the routed result 
    :header-rows: 1
    :widths: 60 20 20
 
-   * - CI run of commit 87aa3ec
+   * - CI run of commit e1bd111
      - Result
      - Limit
    * - testbench failures
@@ -366,12 +557,53 @@ comparator's input constrained to the falling edge, and times the routed result 
 Layout
 ------
 
-The VGA core and its summing node are the one drawn block (``layout/vga_core.py``). The four CS devices form one
-common-centroid group, the output and dump units of each leg are interleaved so that every binary group is
-centred on the array, dummies close the array ends, and out_p and out_n are a mirrored pair on Metal5. The core
-is clean in the kit's DRC deck and in LVS, and its area is 7707 um2 (CI run of commit 87aa3ec,
-``signoff/vga_core.toml``).
+Four blocks are drawn, each by one klayout.db script that places the kit's PCells one at a time and draws every
+wire, and each signs off alone in a configuration of its own: DRC in the kit's KLayout deck, LVS, capacitance
+extraction and one row on the block loaded by its real neighbours. ``make gds`` writes the GDS and CI builds it
+before sign-off. Every bench of the macro simulates the four blocks from their extracted layouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Drawing
+   * - ``vga_core``
+     - the four CS devices one common-centroid group, the output and dump units of each leg interleaved so that
+       every binary group is centred on the array, dummies at the array ends, out_p and out_n a mirrored pair on
+       Metal5 between lines of the opposite leg's tail
+   * - ``ppf``
+     - the four arms one point-symmetric group (I and Q on the diagonals), each arm drawn from the two unit cells
+       of ``layout/units.py``: 43 fixed units, the 31 bank units in two blocks about the arm's centre with their
+       binary groups interleaved, dummy rows at the ends, each bit's switch beside its units, and the half step
+       as two units in series. i_p, i_n, q_p and q_n leave as mirrored pairs of equal length
+   * - ``qsw``
+     - the crossbar and its always-off copies one group mirrored about the cell's axis, so that the straight and
+       crossed states are mirror images; the coupling capacitors and the dummy gate loads mirrored. The cell is
+       placed twice
+   * - ``cal_replica``
+     - the 150 resistor units and the five capacitor copies from the filter's unit cells with the same wiring per
+       unit; each bit group between a vc row and a vss row, so that its coupling adds the same to vc whether the
+       bit is on or off
+
+The arm wiring that the replica does not copy is 0.154 ohm in each arm of the filter, computed by
+``layout/ppf.py`` from the drawn squares and the kit's sheet resistances; the script fails at 0.3 ohm, a fifth of
+an LSB. The rows of the blocks' own configurations, from the same CI run:
+
+.. include:: datasheet_blocks.rst
+
+.. figure:: ppf_layout.png
+
+   The drawn polyphase filter, plotted by ``layout/plot.py`` from the GDS that ``make gds`` writes.
+
+.. figure:: qsw_layout.png
+
+   The drawn quadrant switch.
 
 .. figure:: vga_core_layout.png
 
-   The drawn VGA core, plotted by ``layout/plot.py`` from the GDS that ``make gds`` writes.
+   The drawn VGA core.
+
+.. figure:: cal_replica_layout.png
+
+   The drawn calibration replica.

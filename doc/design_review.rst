@@ -289,7 +289,7 @@ CI did not hold: mismatch with other seeds at other corners, crossings the proje
 the noise, and the README's first command on a fresh clone. The plan's new section (the front end drawn, fast
 state changes, a second channel) was then reviewed against the specification and the whole plan, by reading and
 hand calculation (N1 to N6). Each case below has the run that now covers it. Figures after a fix come from the CI
-run named in the README's results unless the row names another run.
+run of commit e1bd111 unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -307,8 +307,8 @@ run named in the README's results unless the row names another run.
        time constant near 58 ns, so the output came within 0.2 dB and 2 degrees of its final vector only 124 ns
        after the change. A larger reservoir alone is slower.
      - Eight copies of the reference (PMOS copy, diode and 5.4 kohm) sit in parallel on vst, for 0.5 mA more.
-       vst dips by about 177 mV at tt and the slowest node is inside its band STATE_SETTLING_TT ns after the
-       change, STATE_SETTLING_WORST ns at the worst corner. The change that flips only the sign bits moves no
+       vst dips by about 177 mV at tt and the slowest node is inside its band 31.9 ns after the
+       change, 40.1 ns at ss_cold, the worst corner. The change that flips only the sign bits moves no
        node of vst or the tails.
      - settling bench, project row ``state_settling`` (100 ns) at every corner; ``make settling-carrier``
        records the output itself at tt (``doc/settling_carrier.csv``)
@@ -329,8 +329,11 @@ run named in the README's results unless the row names another run.
        each VGA) take the middle of the range fitted at the four corners. A first model with the units on alone
        fitted the law's states but gave a table that worsened the phase error (Design failures, Steering table
        from the units that are on). The unit's output conductance was not changed. The axis states now run at
-       code 30, about 0.3 dB below the code-31 gain. RMS gain error RMS_GAIN_WORST dB at the worst corner and
-       RMS_GAIN_MISMATCH dB over the samples, RMS phase error RMS_PHASE_WORST degrees at the worst corner.
+       code 30, about 0.3 dB below the code-31 gain. RMS gain error 0.19 dB at the worst corner and 0.19 dB over
+       the samples, against 0.49. With the schematic front end the table gave 0.59 and 0.77 degrees of RMS phase
+       error at tt and ss_cold against 0.50 and 0.94 with the law (runs of the working tree of commit 715c73f);
+       with the front end drawn the phase error is 1.15 degrees at the worst corner (tt) and 1.39 over the
+       samples, most of it the drawn filter's quadrature error (0.99 degrees at tt, against 0.06).
      - rows ``rms_gain_error``, ``rms_gain_error_mismatch``, ``rms_phase_error``, ``rms_phase_error_mismatch``;
        ``tests/test_steering.py``
    * - L4

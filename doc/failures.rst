@@ -260,13 +260,17 @@ Mirror error in the bias block
 
 Front-end loss above its budget
    The loss from the input pins to the VGA gates was 7.1 dB at tt on the schematic in the first landing's
-   block runs, against the 5 dB of the gain budget (filter 4, switch and coupling 1), from about 150 fF of CS gate, switch and off-bank load on the filter. Peak gain still
-   meets its row at ss_hot on the extracted core.
+   block runs, against the 5 dB of the gain budget (filter 4, switch and coupling 1), from about 150 fF of CS
+   gate, switch and off-bank load on the filter. Drawing the quadrant switch added 0.6 to 0.8 dB (its bottom
+   plates, output wiring and input feed, from the switch's own bench), against the plan's 0.5 dB for the whole
+   drawn front end. Peak gain still meets its row at ss_hot with the RF path extracted (-0.50 dB, and -1.13 dB
+   in the worst sample, CI run of commit e1bd111).
 
 Gain of each code against code/31
-   Each code's gain departs from code/31 by up to 0.88 dB at tt and 1.05 dB at ss_hot (vga bench, CI run of
-   commit 44c058e, extracted core), because each output unit that is on loads the summing node with about 50 uS. It gives the 1.4 to 1.6 dB deficit of the diagonal states and most of the RMS
-   gain error.
+   Each code's gain departs from code/31 by up to 0.87 dB at tt and 1.04 dB at ss_hot (vga bench, CI run of
+   commit e1bd111), because each output unit that is on loads the summing node. The steering table compensates
+   it in the states (RMS gain error at most 0.19 dB), but a user who drives the codes by the plain law gets the
+   diagonal states 1.4 to 1.9 dB low.
 
 Comparator offset
    The comparator's 3-sigma offset is about 0.9 % of the compared 0.32 V from eight seeds, near one LSB. A

@@ -29,52 +29,57 @@ move with the code.
 
 ## Results
 
-All figures are from `signoff run signoff/shuvm.toml` inside `.ci/run` on a clean clone of commit 87aa3ec on
-2026-12-23, which also wrote `build/signoff/shuvm/spec/table.md`. The VGA core is simulated from its drawn layout
-with extracted capacitance, and every other block from its schematic; signoff's own table calls such a run
-schematic, because not every block is drawn. The tt column is the nominal run, the corner column the worst of tt,
-ss_cold, ss_hot and ff_cold, and the mismatch column the worst of six fixed seeds at each corner the row names.
-Every figure after the search is after trim. `doc/datasheet.rst` gives the same run as a datasheet. Its table and
-plots are written by `python3 doc/figures.py build/signoff/shuvm "CI run of commit X"` from a signoff folder, and
-`doc/model_record.csv` and its plot by `model/record.py`.
+All figures are from `signoff run signoff/shuvm.toml` inside `.ci/run` on a clean clone of commit e1bd111 on
+2026-12-24, which also wrote `build/signoff/shuvm/spec/table.md`. The VGA core, the filter, the quadrant switches
+and the replica are simulated from their drawn layouts with extracted capacitance (extracted RF path below), and
+the bias, the gate drivers, the charge pump and the comparator from their schematics; signoff's own table calls
+such a run schematic, because not every block is drawn. The tt column is the nominal run, the corner column the
+worst of tt, ss_cold, ss_hot and ff_cold, and the mismatch column the worst of six fixed seeds at each corner the
+row names. Every figure after the search is after trim. `doc/datasheet.rst` gives the same run as a datasheet. Its
+table and plots are written by `python3 doc/figures.py build/signoff/shuvm "CI run of commit X"` from a signoff
+folder, and `doc/model_record.csv` and its plot by `model/record.py`.
 
 | row | limit | tt | worst corner | worst mismatch sample | netlist |
 |---|---|---|---|---|---|
-| function (32 states placed after calibration) | at least 32 | 32 | 32 at every corner | | extracted core |
-| RMS phase error, 32 states | at most 7 deg | 0.50 | 0.93 (ss_cold) | 1.35 (ss_hot) | extracted core |
-| RMS gain error, 32 states | at most 0.8 dB | 0.48 | 0.49 (ss_hot) | 0.49 (ss_hot) | extracted core |
-| VGA phase variation over 20 dB | at most 6 deg | 1.51 | 2.43 (ss_hot) | | extracted core |
-| peak gain, pins to mixer input | at least -2 dB | 2.49 | 0.34 (ss_hot) | -0.30 (ss_hot) | extracted core |
-| gain range | at least 20 dB | 28.9 | 28.8 (ss_hot) | | extracted core |
-| I/Q imbalance after trim | at most 0.5 dB | 0.0005 | 0.096 (ss_hot) | 0.19 (ss_cold) | extracted core |
-| I/Q imbalance before trim, reported | no limit | 0.39 | 1.90 (ss_hot) | | extracted core |
-| quadrature error, untrimmed | at most 4 deg | 0.06 | 0.67 (ss_cold) | 1.56 (ss_hot) | extracted core |
-| input 1 dB compression at peak gain | at least -15 dBm | +6.2 | tt only | | extracted core |
-| supply current, calibration idle | at most 24 mA | 10.0 | tt only | | extracted core |
-| model against transistors, RMS phase error | at most 1.5 deg | 0.04 | 0.30 (ss_hot) | | model and extracted core |
-| RMS phase error of the model at its own code (project row) | at most 7 deg | 0.53 | 1.18 (ss_hot) | | model |
-| worst RMS phase error from 5.725 to 5.875 GHz (stretch) | at most 3 deg at tt | 1.45 | tt only | | model |
+| function (32 states placed after calibration) | at least 32 | 32 | 32 at every corner | | extracted RF path |
+| RMS phase error, 32 states | at most 7 deg | 1.15 | 1.15 (tt) | 1.39 (tt) | extracted RF path |
+| RMS gain error, 32 states | at most 0.8 dB | 0.18 | 0.19 (ss_hot) | 0.19 (tt) | extracted RF path |
+| VGA phase variation over 20 dB | at most 6 deg | 1.47 | 2.40 (ss_hot) | | extracted RF path |
+| peak gain, pins to mixer input | at least -2 dB | 1.76 | -0.50 (ss_hot) | -1.13 (ss_hot) | extracted RF path |
+| gain range | at least 20 dB | 29.0 | 28.8 (ss_hot) | | extracted RF path |
+| I/Q imbalance after trim | at most 0.5 dB | 0.096 | 0.24 (ff_cold) | 0.40 (ff_cold) | extracted RF path |
+| I/Q imbalance before trim, reported | no limit | 0.42 | 1.80 (ss_hot) | | extracted RF path |
+| quadrature error, untrimmed | at most 4 deg | 0.99 | 1.95 (ss_cold) | 2.35 (ss_cold) | extracted RF path |
+| input 1 dB compression at peak gain | at least -15 dBm | +6.9 | tt only | | extracted RF path |
+| supply current, calibration idle | at most 24 mA | 10.5 | tt only | | extracted RF path |
+| model against transistors, RMS phase error | at most 1.5 deg | 0.28 | 0.28 (tt) | | model and extracted RF path |
+| RMS phase error of the model at its own code (project row, also at tt alone) | at most 7 deg | 0.65 | 1.05 (ff_cold) | | model |
+| worst RMS phase error from 5.725 to 5.875 GHz (stretch) | at most 3 deg at tt | 1.26 | tt only | | model |
 | logic testbench failures | 0 | 0 | | | RTL |
 | outputs unknown after reset | 0 | 0 | | | RTL |
 | setup slack of the routed logic, slow and fast corners | at least 0 | +7.27 ns | | | routed logic |
 | hold slack of the routed logic, slow and fast corners | at least 0 | +0.21 ns | | | routed logic |
 | routing and design-rule violations | 0 | 0 | | | routed logic |
-| trim residual against the balance code (project row) | at most 1 LSB | 0.003 | 0.64 (ss_hot) | 1.30 (ff_cold), missed | extracted core |
+| settling after the worst state change (project row) | at most 100 ns | 31.9 | 40.1 (ss_cold) | | extracted RF path |
+| balance code from the nearer end of the bank (project row) | at least 2 LSB | | | 3.63 (ss_hot) | extracted RF path |
+| noise figure, worst of states 0, 4 and 8, estimate from .noise (stretch) | no limit, tt and ss_hot | 19.1 | 20.7 (ss_hot) | | extracted RF path |
+| trim residual against the balance code (project row) | at most 1 LSB | | | 4.02 (ff_cold), missed | extracted RF path |
 
-The run ends in `SIGNOFF OPEN`. The one open row is the trim residual, which misses in 4 of 24 samples, though the
-trimmed imbalance stays within 0.19 dB. It stands in `signoff/pending` with its best figure and five recorded
-attempts (`doc/attempts/`). `signoff run signoff/vga_core.toml` ends in `SIGNOFF PASS`: DRC, LVS, extraction, the
-phase variation row at four corners (2.61 degrees worst, ss_hot, on its own bench) and the planted layout fault.
-The three planted faults of `signoff/shuvm.toml` are caught, by the gain range, logic bench and model rows. The
-smallest CS or CG drain margin over saturation is 0.114 V at ss_cold nominal and 0.074 V in the worst mismatch
-sample at ss_hot.
+The run ends in `SIGNOFF OPEN`. The one open row is the trim residual, which misses in 7 of 24 samples, six of them
+at ff_cold and one at tt (1.21 LSB), though the trimmed imbalance stays within 0.40 dB. It stands in `signoff/pending` with its
+best figure and recorded attempts. `signoff/vga_core.toml`, `signoff/ppf.toml`, `signoff/qsw.toml` and
+`signoff/cal_replica.toml` each end in `SIGNOFF PASS` (DRC, LVS, extraction, their own rows at four corners and,
+for the core and the filter, a planted layout fault). The three planted faults of `signoff/shuvm.toml` are caught,
+by the rows function_typical, model_rms_phase_error_typical and logic_bench. The whole `.ci/run` took 25.6 minutes
+on 8 cores, 160 CPU-minutes.
 
-The search found codes 13, 3, 3 and 26 at tt, ss_cold, ss_hot and ff_cold, where the filter's I and Q balance at
-codes 13.00, 2.43, 2.36 and 26.43. Over the mismatch samples of the top bench the output I/Q gain ratio (full-scale
-I state against full-scale Q state) lies within -0.28 and +0.08 dB. The mean phase error of the four mid-quadrant
-states is +0.29 degrees at tt and at most +1.19 degrees over the nominal corners (ss_cold), and the diagonal states
-are 1.4 to 1.6 dB below the axis states because of the output conductance of the units that are on. The model's
-search ends at code 25 at ff_cold, where its threshold lies 0.06 LSB below the step that the transistors took.
+The search found codes 13, 5, 5 and 24 at tt, ss_cold, ss_hot and ff_cold, where the filter's I and Q balance at
+codes 12.40, 4.06, 4.02 and 26.37: the replica's drawn wiring does not scale with the MIM corner as the filter's
+does, so ff_cold sits 2.4 LSB low (`doc/failures.rst`, Replica tracking once drawn). Over the mismatch samples of
+the top bench the output I/Q gain ratio lies within -0.19 and +0.08 dB. The smallest CS or CG drain margin over
+saturation is 0.114 V at ss_cold nominal and 0.080 V in the worst mismatch sample at ss_hot. The drawn filter
+raised the untrimmed quadrature error from 0.06 to 0.99 degrees at tt and to 1.95 at ss_cold, which the RMS phase
+error follows (0.50 degrees at tt with the schematic front end).
 
 ## Getting started
 
@@ -85,14 +90,19 @@ corner and mismatch sample and holds each figure to the specification. Only a ru
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 ```
-make modulator    # the whole modulator at tt: calibration through d_cosim, then the 32 states
-make check        # the Python tests, then signoff on each configuration, then signoff/pending
-make model        # compiles model/shuvm.va with OpenVAF into build/model
-make model-record # the model's RMS phase error from 5 to 6.5 GHz at every trim code, into doc/
-make flow         # cal_search through the stock OpenROAD flow, into build/flow
+make modulator         # the whole modulator at tt: calibration through d_cosim, then the 32 states
+make check             # the Python tests, then signoff on each configuration, then signoff/pending
+make model             # compiles model/shuvm.va with OpenVAF into build/model
+make model-record      # the model's RMS phase error from 5 to 6.5 GHz at every trim code, into doc/
+make flow              # cal_search through the stock OpenROAD flow, into build/flow
+make gds               # every drawn block into build/gds
+make crossings         # the crossing corners of the specification's ranges, recorded in doc/crossings.rst
+make settling-carrier  # the state changes with the carrier at tt, recorded in doc/settling_carrier.csv
 ```
 
-Both set up a virtual environment in `.venv` first. `.ci/run` installs what is missing and runs `make check`.
+Each sets up a virtual environment in `.venv` first where it needs one. `.ci/run` installs what is missing, builds
+the logic, the layouts and the model, and runs `make modulator` beside `make check`. It prints its own CPU time at
+the end.
 
 ## Ports
 
@@ -165,50 +175,68 @@ its timing, is in `doc/datasheet.rst`.
 
 | bench | runs | time of one run at tt |
 |---|---|---|
-| top (`benches/top.py`) | calibration transient through d_cosim, then AC at 5.8 GHz of the 32 states at the found code | 1.9 min |
-| iq (`benches/iq.py`) | the same calibration, then I and Q at the VGA gates at the reset code and the codes around the found one | 1.2 min |
-| vga (`benches/vga.py`) | the same calibration, then AC at 5.8 GHz of each VGA over its 32 codes, then the operating-point headroom | 2.9 min |
-| p1db (`benches/p1db.sp`) | transient at peak gain with the input stepped from -30 to +8 dBm | 2.6 min |
-| supply (`benches/supply.sp`) | calibration transient, average vdd current once cal_done is high | 1.0 min |
-| model (`benches/model.py`) | block runs and the fit, the compiled model against the fit, the calibration and the 32 states from 5.725 to 5.875 GHz in transistors and in the model | 3.2 min |
+| top (`benches/top.py`) | calibration transient through d_cosim, then AC at 5.8 GHz of the 32 states of the steering table at the found code | 2.7 min |
+| iq (`benches/iq.py`) | the same calibration, then I and Q at the VGA gates at the reset code and the codes around the found one | 2.1 min |
+| vga (`benches/vga.py`) | AC runs of the bank for the code nearest the balance, then AC at 5.8 GHz of each VGA over its 32 codes, then the operating-point headroom | 2.1 min |
+| settling (`benches/settling.py`) | the node bands from AC runs at each final state, then one transient through the worst state changes without the carrier | 2.0 min |
+| noise (`benches/noise.py`) | AC runs of the bank for the code nearest the balance, then .noise at six settings | 0.8 min |
+| p1db (`benches/p1db.sp`) | transient at peak gain with the input stepped from -30 to +8 dBm | 4.5 min |
+| supply (`benches/supply.sp`) | calibration transient, average vdd current once cal_done is high | 1.7 min |
+| model (`benches/model.py`) | block runs and the fit, the compiled model against the fit, the 32 states from 5.725 to 5.875 GHz in transistors and in the model at the code nearest the balance, and the model at its own search | 3.5 min |
 | logic (`benches/logic.py`) | the testbench and the reset test of the search in Icarus | under 2 s |
-| flow (`flow/run.py`) | the search through the stock OpenROAD flow, then timing at the slow and fast corners | 0.8 min |
-| vga_core (`benches/vga_core.sp`, in `signoff/vga_core.toml`) | the extracted core with its bias, tank and mixer load, AC over both VGAs' codes | 0.6 min |
+| flow (`flow/run.py`) | the search through the stock OpenROAD flow, then timing at the slow and fast corners | 0.9 min |
+| carrier (`benches/carrier.py`, in `records/carrier.toml`, `make settling-carrier`) | the settling bench's changes with the 5.8 GHz carrier at 10 ps steps, outside CI | 18 min with three transients at a time |
 
 The times are wall-clock times of single runs in the CI run above, from the first and last file of each run
-folder, with eight runs sharing eight cores. That whole `.ci/run` took 23.3 minutes. The spec check of
-`signoff/shuvm.toml` took 15.6 minutes: top at four corners and six mismatch samples at tt and ss_hot, iq at four
-corners with six samples at each, vga at four corners and six samples at ss_hot, model at four corners, p1db and
-supply at tt, and logic and flow once. The three planted faults took 6.5 minutes (the vga and model benches at
-every corner and the logic bench), and `signoff/vga_core.toml` under one minute.
+folder, with eight runs sharing eight cores. The spec check of `signoff/shuvm.toml` took 19.7 minutes: top at four
+corners and six mismatch samples at tt and ss_hot, iq at four corners with six samples at each, vga at four corners
+and six samples at ss_hot, model and settling at four corners, noise at tt and ss_hot, p1db and supply at tt, and
+logic and flow once. The three planted faults took 3.6 minutes (the top bench and the model bench at tt, and the
+logic bench), and the four blocks' own configurations under a minute each. Every simulation of the macro uses
+KLU, with 1 tohm from every node to ground for the dummy units that float, and the ac and operating-point decks
+take gmin stepping at once; the noise deck keeps the default solver, which .noise needs.
 
 The search logic is an instance inside the macro, and each deck supplies its subcircuit `cal_logic`. The
-calibration transients of the top, iq, vga and supply benches take the co-simulated search from
+calibration transients of the top, iq and supply benches take the co-simulated search from
 `benches/lib/cal_search.sp`. The AC decks and the p1db deck take `benches/lib/cal_hold.sp`, which drives the same
-outputs from sources through the same resistors and wire loads, with the trim at the reset code 16 until the deck
-alters it and every other output low. The top and iq benches
-therefore write a transient deck and an AC deck that hold the same kit devices in the same order, so a mismatch
-sample draws the same values in both. Both print the same operating-point probes, and the bench fails when
-they differ. The measurement code is the Python package `shuvm`, tested by `pytest`.
+outputs from sources through the same resistors and wire loads. The AC decks hold cal_done and cal_reset high, as
+the search leaves them, so the replica capacitor does not float, and set the trim code point by point. The top and
+iq benches therefore write a transient deck and an AC deck that hold the same kit devices in the same order, so a
+mismatch sample draws the same values in both. Both print the same operating-point probes, and the bench fails
+when they differ. The measurement code is the Python package `shuvm`, tested by `pytest`.
 
 ## Layout
 
-The VGA core and its summing node are drawn by `layout/vga_core.py`, a klayout.db script that places the kit's
-PCells one at a time and draws every wire. `make gds` writes `build/gds/vga_core.gds`, and CI builds it before
-signoff. The four CS devices form one common-centroid group, the output and dump units of each leg are interleaved
-so that every binary group is centred on the array, dummies close the array ends, and out_p and out_n are a
-mirrored pair on Metal5. Each out line is flanked by the opposite leg's tail, which cancels the coupling from out
-to the tail inside the units. `signoff/vga_core.toml` signs the core off alone: DRC in the kit's KLayout deck,
-LVS, capacitance extraction, the VGA phase variation row from `benches/vga_core.sp` at the four corners, and a
-planted layout fault that LVS must catch. In `signoff/shuvm.toml` the core is simulated extracted in every bench.
-`doc/vga_core_layout.png` is drawn by `layout/plot.py`.
+Four blocks are drawn, each by a klayout.db script that places the kit's PCells one at a time and draws every wire:
+the VGA core (`layout/vga_core.py`), the polyphase filter (`layout/ppf.py`), the quadrant switch (`layout/qsw.py`,
+placed twice) and the calibration replica (`layout/cal_replica.py`). The filter and the replica share the unit
+cells of `layout/units.py`, the filter's resistor unit and its capacitor unit with the wiring of one unit, so the
+replica sees per unit what the filter sees. `make gds` writes `build/gds/NAME.gds`, and CI builds them before
+signoff. Each block signs off alone in `signoff/NAME.toml`: DRC in the kit's KLayout deck, LVS, capacitance
+extraction and one row on the block loaded by its real neighbours. In `signoff/shuvm.toml` every bench simulates
+the four blocks extracted.
+
+| block | area (um2) | drawn as | own row, worst corner (CI run above) |
+|---|---|---|---|
+| vga_core | 7707 | CS devices one common-centroid group, the binary groups of both legs interleaved about one centre, out lines on Metal5 flanked by the opposite leg's tail | VGA phase variation, 2.62 deg (ss_hot), limit 6 |
+| ppf | 47428 | the four arms one point-symmetric group, each from 43 fixed and 31 bank units, binary groups interleaved about the arm's centre, dummy rows, each bit's switch beside its units | untrimmed quadrature error, 2.51 deg (ss_cold), limit 4 |
+| qsw | 5511 | the crossbar and its always-off copies mirrored about the cell's axis, coupling capacitors and dummy gates mirrored | polarity phase and gain error, 8e-5 deg and 2e-6 dB, limits 1 deg and 0.1 dB |
+| cal_replica | 28933 | 150 resistor units and five capacitor copies from the filter's unit cells, each bit group between a vc row and a vss row | step bow, 0.12 LSB (ff_cold), limit 0.25 |
+
+The filter's arm wiring that the replica does not copy is 0.154 ohm in each arm, computed by `layout/ppf.py` from
+the drawn squares and the kit's sheet resistances (Topmetal1 only), against a limit of 0.3 ohm at which the script
+fails; one LSB is 1.45 ohm in a 100 ohm arm. The filter and the core each carry a planted layout fault that LVS
+must catch. The wire loads between blocks in `circuits/shuvm.sp` are estimated from the drawn block sizes. The
+pictures in `doc/` are drawn by `layout/plot.py`.
 
 ![VGA core](doc/vga_core_layout.png)
 
-The crossings of the specification's ranges (`make crossings`, outside CI) are recorded in `doc/crossings.rst`.
+The crossings of the specification's ranges (`make crossings`, outside CI) are recorded in `doc/crossings.rst`,
+and the state changes with the carrier (`make settling-carrier`) in `doc/settling_carrier.csv`.
 
 ## Open items
 
-Every row not yet met stands in `signoff/pending` with its reason. Only the trim residual is left, with its best
-figure and five recorded attempts (`doc/attempts/`). Design failures met so far are in `doc/failures.rst`, which
-ends with the known limits on which no row fails, and the reviews of the plan are in `doc/design_review.rst`.
+Every row not yet met stands in `signoff/pending` with its reason: the trim residual, with its best figure and
+recorded attempts (`doc/attempts/`), and the second receive channel, which is not built yet. Design failures met
+so far are in `doc/failures.rst`, which ends with the known limits on which no row fails, and the reviews of the
+plan are in `doc/design_review.rst`.
