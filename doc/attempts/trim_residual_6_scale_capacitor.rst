@@ -1,5 +1,5 @@
 Trim residual, attempt 6: scale capacitor retuned on the drawn replica
-=====================================================================
+======================================================================
 
 Row: trim_residual, project row, at most 1 LSB from the balance code over six fixed-seed mismatch samples at
 each corner.
