@@ -6,12 +6,16 @@ shuvm calibration replica bench: capacitance of the replica at every trim code, 
 .include ../circuits/cal_cp.sp
 .include ../circuits/cal_replica.sp
 .include ../circuits/cal_cmp.sp
+.include ../circuits/bias.sp
+.include lib/sources.sp
 .param vdd=1.2 vdd_dig=1.2
 
-* supplies and the pump's reference, about what the bias block sinks
+* supplies, and the bias block that sinks the pump's reference as in the macro
 vdd vdd 0 dc {vdd}
 vss vss 0 dc 0
-iref iref 0 dc 20u
+xibias ibias bias_source
+xbias ibias vg_cs vst iref vcm vdd vss bias
+.nodeset v(vst)=0.9 v(xbias.pref)=0.7 v(xbias.tailref)=0.35 v(vg_cs)=0.7
 
 * replica between its pump and comparator, the resistor current through an ammeter
 xcp iref pump_r vc cal_en cal_charge vdd vss cal_cp

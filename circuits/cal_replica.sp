@@ -167,9 +167,9 @@ xcopy3 vc on4 on3 on2 on1 on0 off4 off3 off2 off1 off0 vss replica_copy
 xcopy4 vc on4 on3 on2 on1 on0 off4 off3 off2 off1 off0 vss replica_copy
 
 * scale capacitor, restores the filter's step to fixed ratio, which the switch junctions of the copies raise
-xcscale vc vss cap_cmim w=5.1u l=5.1u ; 40 fF
+xcscale vc vss cap_cmim w=5.1u l=5.1u ; 40 ff, set on the extracted replica so the residual spans the corners about zero in db of imbalance
 
-* resistor, 150 filter units in series, set with the scale capacitor so the search lands on the filter's nearest code at every corner
+* resistor, 150 filter units in series
 xstring0 vr s1 vss replica_string
 xstring1 s1 s2 vss replica_string
 xstring2 s2 s3 vss replica_string
