@@ -29,52 +29,16 @@ NWELL = layout.layer(31, 0)
 PIN2, PIN3, PIN_TOP = layout.layer(10, 2), layout.layer(30, 2), layout.layer(126, 2)
 
 
-def nm(value):
-    return int(round(value * 1000))
+nm = units.nm
 
 
 def device(name, **parameters):
-    return layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in parameters.items()})
+    return units.device(layout, name, **parameters)
 
 
-class Frame:
+class Frame(units.Frame):
     def __init__(self, trans=db.Trans(), cell=top):
-        self.trans = trans
-        self.cell = cell
-
-    def moved(self, x, y):
-        return Frame(self.trans * db.Trans(nm(x), nm(y)), self.cell)
-
-    def box(self, layer, x1, y1, x2, y2):
-        shape = db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
-        self.cell.shapes(layer).insert(shape.transformed(self.trans))
-
-    def place(self, cell, x, y):
-        self.cell.insert(db.CellInstArray(cell.cell_index(), self.trans * db.Trans(nm(x), nm(y))))
-
-    def cuts(self, layer, x1, y1, x2, y2, size=0.19, pitch=0.48, margin=0.05):
-        def centres(low, high):
-            count = max(1, int((high - low - 2 * margin - size) / pitch + 1e-6) + 1)
-            start = (low + high) / 2 - (count - 1) * pitch / 2
-            return [round(start + pitch * index, 3) for index in range(count)]
-
-        x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
-        for x in centres(x1, x2):
-            for y in centres(y1, y2):
-                self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def topvias(self, x1, y1, x2, y2):
-        self.cuts(TOPVIA1, x1, y1, x2, y2, 0.42, 0.84, 0.42)
-
-    def via(self, layer, x, y):
-        self.box(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-    def via1(self, x, y):
-        self.via(VIA1, x, y)
-        self.box(METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-
-    def contact(self, x, y):
-        self.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        super().__init__(trans, cell)
 
     def riser(self, low, x, y, half=0.31):
         """Pads and one cut a level from metal low (2 or 3) up to topmetal1, centred on x, y."""
@@ -85,10 +49,6 @@ class Frame:
             if level < 5:
                 self.via(cuts[level], x, y)
         self.box(TOPVIA1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-
-    def label(self, text, x, y, pin=PIN2):
-        self.box(pin, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        self.cell.shapes(pin).insert(db.Text(text, self.trans * db.Trans(nm(x), nm(y))))
 
 
 # copy array: the filter's unit on its pitch in 4 columns, the bank and its neighbour rows below the fixed
@@ -313,16 +273,21 @@ LINE_Y = [VDD_Y + 2.2 + 0.6 * index for index in range(10)]
 VDD_X = -21.0
 
 
+def gate_flag(x, flag):
+    """Poly flag left of a gate at x, contacted and taken up to metal2."""
+    core.box(POLY, x - 0.35, flag - 0.15, x + 0.47, flag + 0.15)
+    core.contact(x - 0.2, flag)
+    core.box(METAL1, x - 0.35, flag - 0.18, x - 0.05, flag + 0.18)
+    core.via(VIA1, x - 0.2, flag)
+
+
 def inverter(x, nmos, pmos, tie, n_y, p_y, flag, rail):
     """Inverter with its input on a poly flag left of the gate and its output on a metal2 vertical over
     the drains. Returns the output x."""
     core.place(nmos, x, n_y)
     core.place(pmos, x, p_y)
     core.box(POLY, x + 0.34, n_y + 0.5, x + 0.47, p_y)
-    core.box(POLY, x - 0.35, flag - 0.15, x + 0.47, flag + 0.15)
-    core.contact(x - 0.2, flag)
-    core.box(METAL1, x - 0.35, flag - 0.18, x - 0.05, flag + 0.18)
-    core.via(VIA1, x - 0.2, flag)
+    gate_flag(x, flag)
     core.box(METAL2, x - 0.39, flag - 0.14, x - 0.01, flag + 0.14)
 
     # sources to the rails
@@ -397,10 +362,7 @@ x = RESET_X + 7.0
 flag = RESET_N + 2.5
 core.place(device("nmos", w="2u", l="0.13u", ng=1), x, RESET_N)
 core.box(POLY, x + 0.34, RESET_N + 2.0, x + 0.47, flag + 0.15)
-core.box(POLY, x - 0.35, flag - 0.15, x + 0.47, flag + 0.15)
-core.contact(x - 0.2, flag)
-core.box(METAL1, x - 0.35, flag - 0.18, x - 0.05, flag + 0.18)
-core.via(VIA1, x - 0.2, flag)
+gate_flag(x, flag)
 core.box(METAL2, reset_on - 0.14, flag - 0.14, x - 0.01, flag + 0.14)
 core.box(METAL1, x + 0.07, RESET_TIE + 0.3, x + 0.23, RESET_N + 0.1)
 core.via1(x + 0.66, RESET_N + 1.0)

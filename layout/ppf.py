@@ -31,55 +31,16 @@ TOPVIA1_CUT = 2.2
 ARM_LIMIT = 0.3
 
 
-def nm(value):
-    return int(round(value * 1000))
+nm = units.nm
 
 
 def device(name, **parameters):
-    return layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in parameters.items()})
+    return units.device(layout, name, **parameters)
 
 
-class Frame:
+class Frame(units.Frame):
     def __init__(self, trans=db.Trans(), cell=top):
-        self.trans = trans
-        self.cell = cell
-
-    def moved(self, x, y):
-        return Frame(self.trans * db.Trans(nm(x), nm(y)), self.cell)
-
-    def box(self, layer, x1, y1, x2, y2):
-        shape = db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
-        self.cell.shapes(layer).insert(shape.transformed(self.trans))
-
-    def place(self, cell, x, y, rotation=0):
-        self.cell.insert(db.CellInstArray(cell.cell_index(), self.trans * db.Trans(rotation, False, nm(x), nm(y))))
-
-    def cuts(self, layer, x1, y1, x2, y2, size=0.19, pitch=0.48, margin=0.05):
-        def centres(low, high):
-            count = max(1, int((high - low - 2 * margin - size) / pitch + 1e-6) + 1)
-            start = (low + high) / 2 - (count - 1) * pitch / 2
-            return [round(start + pitch * index, 3) for index in range(count)]
-
-        x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
-        found = 0
-        for x in centres(x1, x2):
-            for y in centres(y1, y2):
-                self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-                found += 1
-        return found
-
-    def topvias(self, x1, y1, x2, y2):
-        return self.cuts(TOPVIA1, x1, y1, x2, y2, 0.42, 0.84, 0.42)
-
-    def via(self, layer, x, y):
-        self.box(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-    def via1(self, x, y):
-        self.via(VIA1, x, y)
-        self.box(METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-
-    def contact(self, x, y):
-        self.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        super().__init__(trans, cell)
 
     def stack(self, low, high, x1, y1, x2, y2):
         # via cuts from metal low to metal high (6 is topmetal1) with pads between
@@ -94,10 +55,6 @@ class Frame:
                 self.box(pads[level - 1], x1, y1, x2, y2)
         self.box(pads[low - 1], x1, y1, x2, y2)
         self.box(pads[high - 1], x1, y1, x2, y2)
-
-    def label(self, text, x, y, pin=PIN2):
-        self.box(pin, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        self.cell.shapes(pin).insert(db.Text(text, self.trans * db.Trans(nm(x), nm(y))))
 
 
 # arm array: 4 columns on the unit pitch, dummy rows at both ends, two bank blocks of 4 rows about an odd
@@ -511,7 +468,6 @@ for index, bit in enumerate((4, 3, 2, 1, 0)):
     # trim pin below the row
     core.box(METAL2, x - 0.34, TIE_Y - 1.2, x - 0.06, FLAG_Y)
     core.label(f"trim{bit}", x - 0.2, TIE_Y - 1.0)
-
 
 
 def arm_wiring(face_cuts):

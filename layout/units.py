@@ -1,4 +1,4 @@
-"""Unit cells of the polyphase filter, shared by the filter and the calibration replica.
+"""Unit cells of the polyphase filter and the drawing frame, shared by the filter and the calibration replica.
 
 capacitor(layout): cap_cmim 1.62u x 1.62u, one bank LSB, centred on the origin.
     top plate     TopMetal1, CAP_TOP, a square of the minimum TopMetal1 width over the MIM
@@ -31,8 +31,69 @@ LAYERS = {
 }
 
 
-def _nm(value):
+def nm(value):
     return int(round(value * 1000))
+
+
+_nm = nm
+
+
+def device(layout, name, **parameters):
+    return layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in parameters.items()})
+
+
+class Frame:
+    """Drawing in um in one cell under a transformation, as the filter and the replica draw."""
+
+    def __init__(self, trans, cell):
+        self.trans = trans
+        self.cell = cell
+        layout = cell.layout()
+        self.layers = {name: layout.layer(*number) for name, number in LAYERS.items()}
+        self.layers["cont"] = layout.layer(6, 0)
+        self.layers["pin2"] = layout.layer(10, 2)
+
+    def moved(self, x, y):
+        return type(self)(self.trans * db.Trans(nm(x), nm(y)), self.cell)
+
+    def box(self, layer, x1, y1, x2, y2):
+        shape = db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
+        self.cell.shapes(layer).insert(shape.transformed(self.trans))
+
+    def place(self, cell, x, y, rotation=0):
+        self.cell.insert(db.CellInstArray(cell.cell_index(), self.trans * db.Trans(rotation, False, nm(x), nm(y))))
+
+    def cuts(self, layer, x1, y1, x2, y2, size=0.19, pitch=0.48, margin=0.05):
+        def centres(low, high):
+            count = max(1, int((high - low - 2 * margin - size) / pitch + 1e-6) + 1)
+            start = (low + high) / 2 - (count - 1) * pitch / 2
+            return [round(start + pitch * index, 3) for index in range(count)]
+
+        x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
+        found = 0
+        for x in centres(x1, x2):
+            for y in centres(y1, y2):
+                self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+                found += 1
+        return found
+
+    def topvias(self, x1, y1, x2, y2):
+        return self.cuts(self.layers["topvia1"], x1, y1, x2, y2, 0.42, 0.84, 0.42)
+
+    def via(self, layer, x, y):
+        self.box(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    def via1(self, x, y):
+        self.via(self.layers["via1"], x, y)
+        self.box(self.layers["metal1"], x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+
+    def contact(self, x, y):
+        self.box(self.layers["cont"], x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+    def label(self, text, x, y, pin=None):
+        pin = self.layers["pin2"] if pin is None else pin
+        self.box(pin, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.cell.shapes(pin).insert(db.Text(text, self.trans * db.Trans(nm(x), nm(y))))
 
 
 def _box(cell, layer, x1, y1, x2, y2):
