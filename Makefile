@@ -51,9 +51,19 @@ modulator: setup rtl gds
 	signoff sim signoff/shuvm.toml top --corner tt --samples 0 --out build/modulator
 	@cat build/modulator/spec/top/tt/command.log
 
+# every configuration at once, each into its own log, so that the drawn blocks' short sign-offs add no wall time
 signoff: setup rtl gds model
-	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
-		signoff run $$config || status=1; \
+	@mkdir -p build/logs; rm -f build/logs/*.status; \
+	for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+		(signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1; \
+		 echo $$? > build/logs/$$(basename $$config .toml).status) & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+		name=$$(basename $$config .toml); \
+		cat build/logs/$$name.log; \
+		[ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
