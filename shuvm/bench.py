@@ -188,7 +188,7 @@ def calibration_deck(run, vvp, setting):
         f"vrst rst_drv 0 pwl(0 0 {RESET_TIME} 0 {RESET_TIME + 0.2e-9} {run.vdd_dig})",
         "rrst rst_drv rst_n 1k",
         ".control",
-        f"tran 1n {stop}",
+        f"tran 1n {stop} 0 2n",
         *probe_lines(True),
         *(f"meas tran {name}_end find v({name}) at={stop - 1e-9}" for name in [*TRIM, "cal_done"]),
         # linearize makes a plot of its own, so it comes after every measure
