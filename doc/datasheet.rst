@@ -170,7 +170,7 @@ from a 5.8 GHz radar receive channel on SG13G2 and from the corners and mismatch
        (section III.B)
      - NMOS transfer gates held at a common mode of about 0.25 V, so that they keep their overdrive at 1.08 V,
        with dummy paths that copy the VGA's gate load. The loss from the pins to the VGA gates is 8.5 dB at tt with
-       the switch extracted and the filter schematic (``signoff run signoff/qsw.toml`` on the tree of commit
+       the switch extracted and the filter schematic (``signoff run signoff/qsw.toml`` on the working tree of commit
        fe5c4bd).
    * - VGA
      - one cascode whose gain is set by analog control voltages, plus or minus 3.5 degrees over 20 dB (section
