@@ -333,7 +333,7 @@ def measure(run):
     _, code, probes = bench.balance(run, steering.setting(DIAGONAL))
     settings = steering.table()
     before = cpu_seconds()
-    (transistors, _, _), transistor_band = bench.sweep_band(run, [(code, setting) for setting in settings], probes,
+    (transistors, _, _), (transistor_band, _) = bench.sweep_band(run, [(code, setting) for setting in settings], probes,
                                                             "states", BAND)
     transistor_cpu = cpu_seconds() - before
 

@@ -57,7 +57,7 @@ def measure(run):
             raise bench.BenchError(f"noise at {name}: {error}") from None
         # the filter's rppd units, by path since the extracted filter renames them
         filter_resistors = [value for device, value in devices.items()
-                            if noise.instance_path(device)[:2] == ["xdut", "xppf"] and device.endswith(".nr1")]
+                            if noise.instance_path(device)[:3] == ["xdut", "xch", "xppf"] and device.endswith(".nr1")]
         if len(filter_resistors) < 4 or min(filter_resistors) <= 0:
             raise bench.BenchError(f"the filter's rppd made no noise at {name}: {len(filter_resistors)} found")
     figures["noise_figure_db"] = max(figures[f"nf_{name}_db"] for name in ("state0", "state4", "state8"))

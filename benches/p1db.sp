@@ -65,7 +65,7 @@ vrst_n drv_rst_n 0 dc {vdd_dig}
 rrst_n drv_rst_n rst_n 1k
 
 * the bias stack and its mirror start far from zero, so newton needs a hint to avoid gmin stepping on every point
-.nodeset v(xdut.vst)=0.9 v(xdut.xbias.pref)=0.7 v(xdut.xbias.tailref)=0.35 v(xdut.vg_cs)=0.7
+.nodeset v(xdut.xch.vst)=0.9 v(xdut.xch.xbias.pref)=0.7 v(xdut.xch.xbias.tailref)=0.35 v(xdut.xch.vg_cs)=0.7
 
 
 

@@ -15,9 +15,9 @@ START = 10e-9
 SEGMENT = 150e-9
 EDGE = 0.2e-9
 STEP = 1e-9
-NODES = {"vst": "xdut.vst", "tail_i_p": "xdut.xcore.xi_p_tail", "tail_i_n": "xdut.xcore.xi_n_tail",
-         "tail_q_p": "xdut.xcore.xq_p_tail", "tail_q_n": "xdut.xcore.xq_n_tail",
-         "gate_i_p": "xdut.gi_p", "gate_i_n": "xdut.gi_n", "gate_q_p": "xdut.gq_p", "gate_q_n": "xdut.gq_n"}
+NODES = {"vst": "xdut.xch.vst", "tail_i_p": "xdut.xch.xcore.xi_p_tail", "tail_i_n": "xdut.xch.xcore.xi_n_tail",
+         "tail_q_p": "xdut.xch.xcore.xq_p_tail", "tail_q_n": "xdut.xch.xcore.xq_n_tail",
+         "gate_i_p": "xdut.xch.gi_p", "gate_i_n": "xdut.xch.gi_n", "gate_q_p": "xdut.xch.gq_p", "gate_q_n": "xdut.xch.gq_n"}
 # dc currents that move each node by a few mV; the n legs mirror the p legs, so they share the p legs' bands
 SHIFTED = {"vst": 5e-6, "tail_i_p": 100e-6, "tail_q_p": 100e-6, "gate_i_p": 1e-6, "gate_q_p": 1e-6}
 
@@ -177,7 +177,7 @@ def measure(run):
         if name == OTHER_VGA:
             figures["other_vga_settling_ns"] = 1e9 * max(value for node, value in times.items() if "_q_" in node)
         worst = max(worst, *times.values())
-    vst_dip = finals[0]["vst"] - wave["v(xdut.vst)"].min()
+    vst_dip = finals[0]["vst"] - wave["v(xdut.xch.vst)"].min()
     return {"state_settling_ns": 1e9 * worst, "vst_dip_mv": 1e3 * vst_dip, **figures}
 
 

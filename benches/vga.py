@@ -34,12 +34,12 @@ def headroom_deck(run, code):
         *bench.idle_logic(run.vdd_dig),
         *bench.hold_code(code, run.vdd_dig),
         "op",
-        "let vdsat_cs = @n.xdut.xbias.xcsref.nsg13_lv_nmos[vdss]",
-        "let vdsat_cg = @n.xdut.xbias.xcgref0.nsg13_lv_nmos[vdss]",
+        "let vdsat_cs = @n.xdut.xch.xbias.xcsref.nsg13_lv_nmos[vdss]",
+        "let vdsat_cg = @n.xdut.xch.xbias.xcgref0.nsg13_lv_nmos[vdss]",
     ]
     for leg in ("p", "n"):
-        tail = f"v(xdut.xcore.xi_{leg}_tail)"
-        lines += [f"let cs_{leg} = {tail}-vdsat_cs", f"let cg_{leg} = v(xdut.out_{leg})-{tail}-vdsat_cg",
+        tail = f"v(xdut.xch.xcore.xi_{leg}_tail)"
+        lines += [f"let cs_{leg} = {tail}-vdsat_cs", f"let cg_{leg} = v(xdut.xch.out_{leg})-{tail}-vdsat_cg",
                   f'echo "margin cs_{leg} $&cs_{leg}"', f'echo "margin cg_{leg} $&cg_{leg}"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -1,6 +1,7 @@
 """Decks of the calibration benches: one transient with the search through d_cosim, then AC decks in which the
 macro's logic is held on sources at the found code, with the same kit devices in the same order."""
 
+import dataclasses
 import os
 import re
 import subprocess
@@ -22,9 +23,25 @@ WAVE = "v(xdut.vr) v(xdut.vc) v(xdut.cal_charge) v(xdut.cal_strobe) v(xdut.cal_c
 # the search starts this many periods after the release of rst_n
 SYNCHRONISER_PERIODS = 2
 # nodes whose dc level moves with mismatch and not with the search state
-PROBES = ["xdut.vcm", "xdut.vg_cs", "xdut.vst"]
+PROBES = ["xdut.xch.vcm", "xdut.xch.vg_cs", "xdut.xch.vst"]
+SECOND_PROBES = ["xdut2.vcm", "xdut2.vg_cs", "xdut2.vst"]
 TRIM = [f"trim{bit}" for bit in range(4, -1, -1)]
 HOLD = ROOT / "benches/lib/cal_hold.sp"
+ARRAY = ROOT / "benches/lib/array.sp"
+ARRAY_SEARCH = ROOT / "benches/lib/array_search.sp"
+
+
+@dataclasses.dataclass(frozen=True)
+class Channel:
+    """Where an ac deck reads one channel: its tag on the printed lines, its input and output pins at the deck's
+    top level and the prefix of its vga gate nodes."""
+    tag: str
+    rf_in: str
+    rf_out: str
+    gates: str
+
+
+CHANNELS = (Channel("point", "rf_in", "rf_out", "xdut.xch."), Channel("second", "rf2_in", "rf2_out", "xdut2."))
 
 
 class BenchError(RuntimeError):
@@ -75,13 +92,15 @@ def _level(bit, vdd_dig):
     return f"{vdd_dig * bool(bit):.6g}"
 
 
-def frame(run, title, logic):
+def frame(run, title, logic, extra=()):
     """Lines common to every deck of one run, kit devices in a fixed order. The logic inside the macro is the
-    subcircuit cal_logic of the file given, co-simulated or held."""
+    subcircuit cal_logic of the file given, co-simulated or held. Extra files, such as a second channel, come
+    after every device of the macro, which so draws the same mismatch as alone."""
     return [
         f"* {title}",
         f'.include "{run.header}"',
         f'.include "{run.netlist}"',
+        f'.include "{ROOT}/circuits/shuvm_ch.sp"',
         f'.include "{ROOT}/circuits/shuvm.sp"',
         f'.include "{logic}"',
         f'.include "{ROOT}/benches/lib/macro.sp"',
@@ -90,6 +109,7 @@ def frame(run, title, logic):
         "vrf_n src_n 0 dc 0 ac 0.5 180",
         "rrf_p src_p rf_in_p 50",
         "rrf_n src_n rf_in_n 50",
+        *(f'.include "{path}"' for path in extra),
     ]
 
 
@@ -144,19 +164,23 @@ def read_named(text, tag, names):
     return found
 
 
-def probe_lines(transient):
+def probes(channels):
+    return PROBES + SECOND_PROBES * (channels == 2)
+
+
+def probe_lines(transient, channels=1):
     """The probe nodes' levels at the operating point that starts the run. d_cosim loses its ports when an op
     precedes the transient in one run, so the transient deck reads them at time zero."""
     lines = [] if transient else ["op"]
-    for index, node in enumerate(PROBES):
+    for index, node in enumerate(probes(channels)):
         lines.append(f"meas tran probe{index} find v({node}) at=0" if transient else f"let probe{index} = v({node})")
         lines.append(f'echo "probe {node} $&probe{index}"')
     return lines
 
 
-def read_probes(text):
+def read_probes(text, channels=1):
     found = {}
-    for node in PROBES:
+    for node in probes(channels):
         match = re.search(rf"(?m)^probe {re.escape(node)} (\S+)$", text)
         if not match:
             raise BenchError(f"the operating point did not print v({node})")
@@ -178,9 +202,9 @@ def logic_wrapper(run, vvp):
     return target
 
 
-def calibration_deck(run, vvp, setting):
+def calibration_deck(run, vvp, setting, extra=()):
     stop = RESET_TIME + (BITS * TRIAL_PERIODS + SYNCHRONISER_PERIODS + 2) * PERIOD
-    lines = frame(run, "shuvm calibration through the search", logic_wrapper(run, vvp))
+    lines = frame(run, "shuvm calibration through the search", logic_wrapper(run, vvp), extra)
     lines += state_pins(setting, run.vdd_dig)
     lines += [
         f"vclk clk_drv 0 pulse(0 {run.vdd_dig} {PERIOD / 2} 0.2n 0.2n {PERIOD / 2 - 0.2e-9} {PERIOD})",
@@ -217,10 +241,11 @@ def read_code(text, vdd_dig):
     return sum(levels[f"trim{bit}"] << bit for bit in range(5))
 
 
-def ac_deck(run, points, band=None):
-    """AC at 5.8 GHz of each (trim code, setting) point, with the logic held at the point's trim code as the
-    search leaves it. The probes are read first at trim code 0, where the transient deck starts.
-    A band (count, start, stop) that holds 5.8 GHz sweeps those frequencies too, each printed on a band line."""
+def ac_deck(run, points, band=None, channels=1):
+    """AC at 5.8 GHz of each point, (trim code, setting) or (trim code, setting, enable), with the logic held at
+    the point's trim code as the search leaves it. The probes are read first at trim code 0, where the transient
+    deck starts. A band (count, start, stop) that holds 5.8 GHz sweeps those frequencies too, each printed on a
+    band line with the first channel's differential input voltage."""
     count, start, stop = band or (1, FREQUENCY, FREQUENCY)
     frequencies = np.linspace(start, stop, count)
     centre = int(np.argmin(np.abs(frequencies - FREQUENCY)))
@@ -229,71 +254,87 @@ def ac_deck(run, points, band=None):
     # ngspice takes a vector of one or two points as a scalar and refuses an index into it
     if count == 2:
         raise BenchError("a band needs one point or three or more")
-    lines = frame(run, "shuvm ac sweep with the logic held", HOLD)
+    if channels not in (1, 2):
+        raise BenchError(f"an ac deck holds one or two channels, not {channels}")
+    lines = frame(run, "shuvm ac sweep with the logic held", HOLD, [ARRAY] if channels == 2 else [])
     lines += [OP_OPTIONS]
     lines += state_pins(steering.setting(0), run.vdd_dig)
     lines += held_inputs(run.vdd_dig)
     # only what is read is saved, and each plot is dropped once printed: a plot of every node per point ran a
     # 64-point sweep past 3 GB
-    nodes = ["rf_out_p", "rf_out_n", "rf_in_p", "rf_in_n", "xdut.gi_p", "xdut.gi_n", "xdut.gq_p", "xdut.gq_n", *PROBES]
+    nodes = [*probes(channels)]
+    for channel in CHANNELS[:channels]:
+        nodes += [f"{channel.rf_out}_p", f"{channel.rf_out}_n", f"{channel.rf_in}_p", f"{channel.rf_in}_n",
+                  *(f"{channel.gates}{gate}" for gate in ("gi_p", "gi_n", "gq_p", "gq_n"))]
     lines += [".control", "save " + " ".join(f"v({node})" for node in nodes)]
-    lines += [*idle_logic(run.vdd_dig), *hold_code(0, run.vdd_dig), *probe_lines(False), "destroy all"]
-    for index, (code, setting) in enumerate(points):
+    lines += [*idle_logic(run.vdd_dig), *hold_code(0, run.vdd_dig), *probe_lines(False, channels), "destroy all"]
+    for index, (code, setting, *rest) in enumerate(points):
+        enable = rest[0] if rest else 1
         lines += hold_code(code, run.vdd_dig)
+        lines.append(f"alter ven dc={_level(enable, run.vdd_dig)}")
         for name, value in (("sign_i", setting.sign_i), ("sign_q", setting.sign_q)):
             lines.append(f"alter v{name} dc={_level(value, run.vdd_dig)}")
         for path, value in (("i", setting.code_i), ("q", setting.code_q)):
             lines += [f"alter vcode_{path}{bit} dc={_level(value >> bit & 1, run.vdd_dig)}" for bit in range(4, -1, -1)]
-        lines += [
-            f"ac lin {count} {start} {stop}",
-            "let h = (v(rf_out_p)-v(rf_out_n))/(v(rf_in_p)-v(rf_in_n))",
-            "let gi = (v(xdut.gi_p)-v(xdut.gi_n))/(v(rf_in_p)-v(rf_in_n))",
-            "let gq = (v(xdut.gq_p)-v(xdut.gq_n))/(v(rf_in_p)-v(rf_in_n))",
-        ]
-        for step in range(count):
-            at = f"[{step}]" if count > 1 else ""
-            lines += [f"let hr = real(h{at})", f"let hi = imag(h{at})", f"let ir = real(gi{at})",
-                      f"let ii = imag(gi{at})", f"let qr = real(gq{at})", f"let qi = imag(gq{at})"]
-            if step == centre:
-                lines.append(f'echo "point {index} $&hr $&hi $&ir $&ii $&qr $&qi"')
-            if count > 1:
-                lines.append(f'echo "band {index} {step} $&hr $&hi"')
+        lines.append(f"ac lin {count} {start} {stop}")
+        for number, channel in enumerate(CHANNELS[:channels]):
+            vin = f"(v({channel.rf_in}_p)-v({channel.rf_in}_n))"
+            lines += [
+                f"let h{number} = (v({channel.rf_out}_p)-v({channel.rf_out}_n))/{vin}",
+                f"let gi{number} = (v({channel.gates}gi_p)-v({channel.gates}gi_n))/{vin}",
+                f"let gq{number} = (v({channel.gates}gq_p)-v({channel.gates}gq_n))/{vin}",
+            ]
+            at = f"[{centre}]" if count > 1 else ""
+            lines += [f"let hr = real(h{number}{at})", f"let hi = imag(h{number}{at})", f"let ir = real(gi{number}{at})",
+                      f"let ii = imag(gi{number}{at})", f"let qr = real(gq{number}{at})", f"let qi = imag(gq{number}{at})",
+                      f'echo "{channel.tag} {index} $&hr $&hi $&ir $&ii $&qr $&qi"']
+        if count > 1:
+            lines.append("let vd = v(rf_in_p)-v(rf_in_n)")
+            for step in range(count):
+                lines += [f"let hr = real(h0[{step}])", f"let hi = imag(h0[{step}])",
+                          f"let vr = real(vd[{step}])", f"let vi = imag(vd[{step}])",
+                          f'echo "band {index} {step} $&hr $&hi $&vr $&vi"']
         lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def read_states(text, count):
+def read_states(text, count, tag="point"):
     rows = {}
-    for match in re.finditer(r"(?m)^point (\d+) (.+)$", text):
+    for match in re.finditer(rf"(?m)^{tag} (\d+) (.+)$", text):
         try:
             values = [float(word) for word in match[2].split()]
         except ValueError:
-            raise BenchError(f"garbled point line: {match[0]}") from None
+            raise BenchError(f"garbled {tag} line: {match[0]}") from None
         if len(values) != 6 or not np.all(np.isfinite(values)):
-            raise BenchError(f"garbled point line: {match[0]}")
+            raise BenchError(f"garbled {tag} line: {match[0]}")
         rows[int(match[1])] = values
     if sorted(rows) != list(range(count)):
-        raise BenchError(f"the ac deck printed points {sorted(rows)}, not 0..{count - 1}")
+        raise BenchError(f"the ac deck printed {tag} lines {sorted(rows)}, not 0..{count - 1}")
     array = np.array([rows[index] for index in range(count)])
     return array[:, 0] + 1j * array[:, 1], array[:, 2] + 1j * array[:, 3], array[:, 4] + 1j * array[:, 5]
 
 
 def read_band(text, count, steps):
-    """The output over the band, shaped (points, frequencies), from the band lines of an ac deck."""
+    """The output and the differential input voltage over the band, each shaped (points, frequencies), from the
+    band lines of an ac deck."""
     values = {}
-    for match in re.finditer(r"(?m)^band (\d+) (\d+) (\S+) (\S+)$", text):
+    for match in re.finditer(r"(?m)^band (\d+) (\d+) (.+)$", text):
+        words = match[3].split()
         try:
-            values[int(match[1]), int(match[2])] = complex(float(match[3]), float(match[4]))
+            numbers = [float(word) for word in words]
         except ValueError:
             raise BenchError(f"garbled band line: {match[0]}") from None
+        if len(numbers) != 4:
+            raise BenchError(f"garbled band line: {match[0]}")
+        values[int(match[1]), int(match[2])] = (complex(*numbers[:2]), complex(*numbers[2:]))
     wanted = {(index, step) for index in range(count) for step in range(steps)}
     if set(values) != wanted:
         raise BenchError(f"the ac deck printed {len(values)} band values, not {len(wanted)}")
     array = np.array([[values[index, step] for step in range(steps)] for index in range(count)])
     if not np.all(np.isfinite(array)):
         raise BenchError("a band value is not finite")
-    return array
+    return array[:, :, 0], array[:, :, 1]
 
 
 def same_chip(first, second, tolerance=1e-4):

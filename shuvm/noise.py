@@ -32,7 +32,7 @@ def read_contributions(text):
 
 
 def instance_path(name):
-    """The instance path of a contribution name such as n.xdut.xppf.xri_p.nr1 or rrf_p."""
+    """The instance path of a contribution name such as n.xdut.xch.xppf.xri_p.nr1 or rrf_p."""
     words = name.split(".")
     return words[1:] if len(words) > 1 and len(words[0]) == 1 else words
 

@@ -39,11 +39,13 @@ def rms_gain_error_db(responses):
     return float(np.sqrt(np.mean(gain_errors_db(responses) ** 2)))
 
 
-def states_placed(responses):
-    """States within one step of their angle and within 3 dB of the mean gain."""
+def states_placed(responses, steps=1.0):
+    """States within the given number of steps of their angle and within 3 dB of the mean gain."""
     values = _responses(responses)
+    if not 0 < steps <= 1:
+        raise ValueError(f"a state is placed within at most one step, not {steps}")
     step = 360.0 / values.size
-    placed = (np.abs(phase_errors_deg(values)) < step) & (np.abs(gain_errors_db(values)) <= PLACED_GAIN_DB)
+    placed = (np.abs(phase_errors_deg(values)) < steps * step) & (np.abs(gain_errors_db(values)) <= PLACED_GAIN_DB)
     return int(placed.sum())
 
 
@@ -78,3 +80,21 @@ def diagonal_gain_deficit_db(responses, ideal):
     axes, middles = _quarter_states(values)
     excess = complex_2_db(values) - complex_2_db(reference)
     return float(np.mean(excess[axes]) - np.mean(excess[middles]))
+
+
+def channel_errors(first, second):
+    """Phase (degrees) and gain (dB) of the second channel against the first at each state, less their means: what
+    an array's common calibration cannot take out."""
+    one, two = _responses(first), _responses(second)
+    if one.size != two.size:
+        raise ValueError(f"{one.size} states on the first channel against {two.size} on the second")
+    ratio = two / one
+    phase = np.angle(ratio / ratio[0], deg=True)
+    phase = wrap_deg(phase - np.angle(np.mean(np.exp(1j * np.radians(phase))), deg=True))
+    gain = complex_2_db(ratio)
+    return phase, gain - gain.mean()
+
+
+def channel_rms_errors(first, second):
+    phase, gain = channel_errors(first, second)
+    return float(np.sqrt(np.mean(phase ** 2))), float(np.sqrt(np.mean(gain ** 2)))

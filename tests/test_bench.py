@@ -52,13 +52,13 @@ def test_missing_or_garbled_points_fail(text):
 
 
 def test_probes_must_agree():
-    text = "probe xdut.vcm 0.24\nprobe xdut.vg_cs 0.70388\nprobe xdut.vst 0.9034\n"
+    text = "probe xdut.xch.vcm 0.24\nprobe xdut.xch.vg_cs 0.70388\nprobe xdut.xch.vst 0.9034\n"
     first = bench.read_probes(text)
     bench.same_chip(first, dict(first))
     with pytest.raises(bench.BenchError):
-        bench.same_chip(first, first | {"xdut.vst": 0.9041})
+        bench.same_chip(first, first | {"xdut.xch.vst": 0.9041})
     with pytest.raises(bench.BenchError):
-        bench.read_probes(text.replace("probe xdut.vg_cs", "probe xdut.other"))
+        bench.read_probes(text.replace("probe xdut.xch.vg_cs", "probe xdut.other"))
 
 
 def test_named_values_read_once():
@@ -91,6 +91,22 @@ def test_macro_ports_follow_the_table():
                      "clk_ref", "rst_n", "cal_done", *(f"trim{bit}" for bit in range(4, -1, -1))]
     instance = next(line.split() for line in netlist(ROOT / "benches/lib/macro.sp") if line.startswith("xdut "))
     assert instance[1:-1] == ports and instance[-1] == "shuvm"
+
+
+def test_channel_is_the_macro_less_the_calibration():
+    macro = subckt_ports(netlist(ROOT / "circuits/shuvm.sp"), "shuvm")
+    channel = subckt_ports(netlist(ROOT / "circuits/shuvm_ch.sp"), "shuvm_ch")
+    trim = [f"trim{bit}" for bit in range(4, -1, -1)]
+    assert channel == [port for port in macro if port not in ("clk_ref", "rst_n", "cal_done")] + ["iref_cp"]
+    assert channel[-6:-1] == trim
+    lines = netlist(ROOT / "circuits/shuvm.sp")
+    instance = next(line.split() for line in lines if line.startswith("xch "))
+    assert instance[1:-1] == channel and instance[-1] == "shuvm_ch"
+    # the pump takes its reference from the channel's bias block, and the channel holds no calibration block
+    pump = next(line.split() for line in lines if line.startswith("xcp "))
+    assert pump[1] == "iref_cp" and pump[-1] == "cal_cp"
+    inside = " ".join(netlist(ROOT / "circuits/shuvm_ch.sp"))
+    assert not any(name in inside for name in ("cal_cp", "cal_replica", "cal_cmp", "cal_logic"))
 
 
 def test_hold_swaps_only_the_xspice_parts():
@@ -158,18 +174,21 @@ def band_lines(count, steps, drop=None, garble=None):
             if (index, step) == drop:
                 continue
             real = "1.0e-1x" if (index, step) == garble else f"{index + 0.1 * step}"
-            lines.append(f"band {index} {step} {real} {-step}")
+            lines.append(f"band {index} {step} {real} {-step} {0.5 - 0.1 * index} {0.01 * step}")
     return "\n".join(lines) + "\n"
 
 
 def test_band_values_by_point_and_frequency():
-    band = bench.read_band(band_lines(2, 3), 2, 3)
-    assert band.shape == (2, 3)
+    band, inputs = bench.read_band(band_lines(2, 3), 2, 3)
+    assert band.shape == inputs.shape == (2, 3)
     assert band[1, 2] == pytest.approx(1.2 - 2j)
     assert band[0, 1] == pytest.approx(0.1 - 1j)
+    assert inputs[1, 2] == pytest.approx(0.4 + 0.02j)
+    assert inputs[0, 1] == pytest.approx(0.5 + 0.01j)
 
 
-@pytest.mark.parametrize("text", [band_lines(2, 3, drop=(1, 0)), band_lines(2, 3, garble=(0, 2)), band_lines(2, 2)])
+@pytest.mark.parametrize("text", [band_lines(2, 3, drop=(1, 0)), band_lines(2, 3, garble=(0, 2)), band_lines(2, 2),
+                                  band_lines(2, 3).replace("band 1 1 1.1 -1 0.4 0.01", "band 1 1 1.1 -1 0.4")])
 def test_missing_or_garbled_band_values_fail(text):
     with pytest.raises(bench.BenchError):
         bench.read_band(text, 2, 3)
@@ -181,7 +200,8 @@ def test_band_deck_prints_the_centre_as_the_point(tmp_path):
     assert len(re.findall(r'(?m)^echo "band 0 \d ', text)) == 7
     # 5.8 GHz is the fourth of the seven frequencies
     point = text.index('echo "point 0 ')
-    assert text.rindex("let hr = real(h[3])", 0, point) > text.rindex("let hr = real(h[2])", 0, point)
+    assert text.rindex("let hr = real(h0[3])", 0, point) > text.index("ac lin 7 ")
+    assert text.index("let hr = real(h0[0])") > point
     with pytest.raises(bench.BenchError, match="does not hold"):
         bench.ac_deck(fake_run(tmp_path), [(13, steering.setting(0))], (6, 5.725e9, 5.875e9))
 
@@ -224,3 +244,64 @@ def test_balance_from_the_coarse_and_the_fine_deck(listed_codes, balance, neares
 def test_balance_off_the_bank_fails(listed_codes, balance):
     with pytest.raises(bench.BenchError):
         bench.balance(BalanceRun(balance), steering.setting(4))
+
+
+def test_two_channel_decks_read_both(tmp_path):
+    run = fake_run(tmp_path)
+    text = bench.ac_deck(run, [(13, steering.setting(0)), (13, steering.setting(8), 0)], channels=2)
+    assert text.count(f'.include "{bench.ARRAY}"') == 1
+    assert len(re.findall(r'(?m)^echo "second \d ', text)) == 2
+    assert "v(xdut2.gi_p)" in text and "v(rf2_out_p)" in text
+    assert all(f"probe {node} " in text for node in bench.PROBES + bench.SECOND_PROBES)
+    # the second point turns the macro off
+    assert re.findall(r"(?m)^alter ven dc=(\S+)$", text) == ["1.2", "0"]
+    deck, _ = bench.calibration_deck(run, tmp_path / "cal_search.vvp", steering.setting(0), [bench.ARRAY_SEARCH])
+    assert deck.count(f'.include "{bench.ARRAY_SEARCH}"') == 1 and "xdut2" not in deck
+    # the second channel comes after the whole of the first, in both decks
+    for text in (deck, bench.ac_deck(run, [(13, steering.setting(0))], channels=2)):
+        included = text.index("benches/lib/array")
+        assert included > text.index("macro.sp") and included > text.index("rrf_n ")
+    alone = bench.ac_deck(run, [(13, steering.setting(0))])
+    assert str(bench.ARRAY) not in alone and "second" not in alone and "xdut2" not in alone
+    with pytest.raises(bench.BenchError):
+        bench.ac_deck(run, [(13, steering.setting(0))], channels=3)
+
+
+def test_second_channel_lines_read_apart():
+    text = points(3) + points(3).replace("point", "second").replace("0.5", "0.25")
+    first, _, _ = bench.read_states(text, 3)
+    second, _, _ = bench.read_states(text, 3, "second")
+    assert first[0] == pytest.approx(0.5) and second[0] == pytest.approx(0.25)
+    with pytest.raises(bench.BenchError):
+        bench.read_states(points(3), 3, "second")
+
+
+def test_second_channel_hangs_on_the_trim_lines():
+    lines = netlist(bench.ARRAY) + netlist(bench.ROOT / "benches/lib/trim_line.sp")
+    channel = subckt_ports(netlist(ROOT / "circuits/shuvm_ch.sp"), "shuvm_ch")
+    instance = next(line.split() for line in lines if line.startswith("xdut2 "))
+    assert instance[-1] == "shuvm_ch" and len(instance) == len(channel) + 2
+    pins = dict(zip(channel, instance[1:-1]))
+    # the same state pins and supplies as the first macro, its own rf pins and bias
+    for name in ("vdd", "vss", "en", "sign_i", "sign_q", "code_i4", "code_q0"):
+        assert pins[name] == name
+    assert pins["ibias"] != "ibias" and pins["rf_in_p"] != "rf_in_p"
+    # each trim bit reaches its own bit through resistors only, and the pump reference goes nowhere
+    words = [line.split() for line in lines]
+    for bit in range(5):
+        node, seen = f"trim{bit}", set()
+        while node != pins[f"trim{bit}"]:
+            step = [w for w in words if w[0].startswith("r") and node in w[1:3] and w[0] not in seen]
+            assert len(step) == 1, f"trim{bit} at {node}"
+            seen.add(step[0][0])
+            node = step[0][2] if step[0][1] == node else step[0][1]
+    assert sum(pins["iref_cp"] in w[1:] for w in words) == 1
+
+
+def test_search_deck_sees_the_same_trim_lines():
+    search = netlist(bench.ARRAY_SEARCH)
+    full = netlist(bench.ARRAY)
+    assert ".include trim_line.sp" in search and ".include trim_line.sp" in full
+    # one gate load a bit, doubling with the bit's switch width
+    loads = {line.split()[1]: float(line.split()[-1][2:-1]) for line in search if line.startswith("xgate")}
+    assert loads == {f"trim2_{bit}": 28.0 * 2 ** bit for bit in range(5)}

@@ -120,3 +120,21 @@ def test_product_table():
     assert table[8] == steering.Setting(0, 0, 0, 30)
     assert table[16] == steering.Setting(1, 30, 0, 0)
     assert vector.states_placed(steering.ideal_response(table)) == 32
+
+
+def test_rounding_error_of_the_64_state_law():
+    response = steering.ideal_response(steering.law(31, 64))
+    assert vector.rms_phase_error_deg(response) == pytest.approx(0.42, abs=0.01)
+    assert vector.states_placed(response, steps=0.5) == 64
+    assert steering.law(31, 64)[1] == steering.Setting(0, 31, 0, 3)
+
+
+def test_64_state_table_holds_the_32_states():
+    fine = steering.table(64)
+    assert fine[::2] == steering.table()
+    assert fine[1] == steering.Setting(0, 30, 0, 3)
+    assert fine[63].sign_q == 1 and fine[33].sign_i == 1
+    loaded = [steering.loaded_response(entry, steering.LOADING) for entry in fine]
+    assert vector.states_placed(loaded, steps=0.5) == 64
+    assert vector.rms_phase_error_deg(loaded) < 0.4
+    assert vector.rms_gain_error_db(loaded) < 0.15

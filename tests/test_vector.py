@@ -99,3 +99,45 @@ def test_quarter_figures_refuse_odd_counts():
         vector.iq_gain_ratio_db(ideal()[:30])
     with pytest.raises(ValueError):
         vector.diagonal_gain_deficit_db(ideal(), ideal()[:16])
+
+
+def test_half_step_placement_of_64_states():
+    response = np.exp(1j * np.radians(360 / 64 * np.arange(64)))
+    response[5] *= np.exp(1j * np.radians(3))
+    response[7] *= np.exp(-1j * np.radians(2.5))
+    assert vector.states_placed(response) == 64
+    assert vector.states_placed(response, steps=0.5) == 63
+    with pytest.raises(ValueError):
+        vector.states_placed(response, steps=0)
+    with pytest.raises(ValueError):
+        vector.states_placed(response, steps=2)
+
+
+def test_channels_differ_only_by_a_common_gain_and_phase():
+    first = ideal()
+    first[5] *= 1.1 * np.exp(1j * np.radians(2))
+    second = first * 0.5 * np.exp(1j * np.radians(70))
+    phase, gain = vector.channel_rms_errors(first, second)
+    assert phase == pytest.approx(0, abs=1e-9) and gain == pytest.approx(0, abs=1e-9)
+
+
+def test_channel_error_of_one_state_in_both_orders():
+    first = ideal()
+    second = ideal(2.0) * np.exp(1j * np.radians(40))
+    second[3] *= 10 ** (0.32 / 20) * np.exp(1j * np.radians(3.2))
+    phase, gain = vector.channel_errors(first, second)
+    # the one state's offset less its share of the mean
+    assert phase[3] == pytest.approx(3.2 * 31 / 32, abs=1e-3)
+    assert phase[0] == pytest.approx(-3.2 / 32, abs=1e-3)
+    assert gain[3] == pytest.approx(0.32 * 31 / 32)
+    back_phase, back_gain = vector.channel_errors(second, first)
+    assert back_phase[3] == pytest.approx(-phase[3], abs=1e-6) and back_gain[3] == pytest.approx(-gain[3])
+    rms_phase, rms_gain = vector.channel_rms_errors(first, second)
+    assert rms_phase == pytest.approx(3.2 * np.sqrt(31) / 32, rel=1e-3)
+    assert rms_gain == pytest.approx(0.32 * np.sqrt(31) / 32, rel=1e-3)
+
+
+@pytest.mark.parametrize("second", [ideal()[:31], np.append(ideal()[:31], np.nan), np.append(ideal()[:31], 0)])
+def test_channels_of_unequal_or_bad_states_fail(second):
+    with pytest.raises(ValueError):
+        vector.channel_errors(ideal(), second)

@@ -8,4 +8,5 @@
 .include ../../circuits/cal_cp.sp
 .include ../../circuits/cal_replica.sp
 .include ../../circuits/cal_cmp.sp
+.include ../../circuits/shuvm_ch.sp
 .include ../../circuits/shuvm.sp
