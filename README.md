@@ -120,6 +120,14 @@ the end.
 | cal_done | out | high once the search has finished and the calibration circuit is off |
 | trim[4:0] | out | the capacitor bank code, for a second channel sharing the calibration |
 
+A second receive channel is a shuvm_ch, the RF path alone, whose trim pins take the first macro's trim outputs.
+Its ports are those of shuvm less clk_ref, rst_n and cal_done, with two changes.
+
+| port | direction | description |
+|---|---|---|
+| trim[4:0] | in | the capacitor bank code, from a shuvm's trim pins |
+| iref_cp | out | the charge pump's reference from the bias block, which shuvm takes to its calibration and a second channel leaves open |
+
 ## Steering table
 
 State k of 32 has angle k x 11.25 degrees. The plain law takes code_i = round(31 |cos|) and code_q = round(31 |sin|),
@@ -157,7 +165,8 @@ its timing, is in `doc/datasheet.rst`.
 
 | file | block |
 |---|---|
-| `circuits/shuvm.sp` | top level with the search logic as an instance, output coupling capacitors, wire loads between blocks |
+| `circuits/shuvm.sp` | top level: one shuvm_ch and the calibration (charge pump, replica, comparator and the search logic as an instance) |
+| `circuits/shuvm_ch.sp` | one receive channel's RF path: filter, switches, VGAs with their bias, tank, output coupling capacitors, wire loads between blocks |
 | `circuits/ppf.sp` | RC-CR polyphase filter with a 5-bit bank on each capacitor, input coupling, bias at vcm (drawn, `layout/ppf.py`) |
 | `circuits/qsw.sp` | transfer-gate crossbar for the path polarity, dummy loads, coupling into the VGA gates (drawn, `layout/qsw.py`, placed twice) |
 | `circuits/vga_core.sp` | both VGAs and the summing node (drawn, `layout/vga_core.py`) |
