@@ -5,8 +5,10 @@ shuvm is a 5.8 GHz vector modulator hard macro on IHP SG13G2 for one receive cha
 presence sensor. It splits the 100 ohm differential LNA output into I and Q in a single-stage RC polyphase filter,
 sets the polarity of each path with NMOS transfer gates, weights the two paths with current-steering VGAs and sums
 their currents into one centre-tapped inductor. Gain and phase are set independently by pins, in 32 states of
-11.25 degrees. At start-up a binary search trims a 5-bit capacitor bank in the filter against the reference clock,
-so that I and Q leave the filter with equal amplitude, and then powers the calibration down.
+11.25 degrees or 64 of 5.625 degrees. At start-up a binary search trims a 5-bit capacitor bank in the filter
+against the reference clock, so that I and Q leave the filter with equal amplitude, and then powers the
+calibration down. A second receive channel, shuvm_ch, is the same RF path without the calibration and takes its
+bank code from a shuvm's trim pins.
 
 The macro uses only the kit's sg13_lv MOS devices, rppd resistors and cap_cmim capacitors. The RF path is drawn:
 the polyphase filter with its banks, the quadrant switch (placed twice), the VGA pair with its summing node, and
@@ -83,6 +85,23 @@ Ports
 Digital inputs switch between vss and vdd. Q leads I by 90 degrees, and a sign bit inverts its path. The code pair
 of each state comes from the steering table below.
 
+shuvm_ch has the ports of shuvm less clk_ref, rst_n and cal_done, with two changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Direction
+     - Description
+   * - trim[4:0]
+     - in
+     - the capacitor bank code, from a shuvm's trim pins
+   * - iref_cp
+     - out
+     - the charge pump's reference from the bias block, which shuvm takes to its calibration; a second channel
+       leaves it open
+
 Steering table
 --------------
 
@@ -96,7 +115,8 @@ much as 0.2 dB of gain error in the choice. a = 0.00306 and b = 0.000425 are the
 parts fitted to the law's 32 states at the four corners (``python3 -m shuvm.steering`` on the top bench's logs).
 The imaginary parts change sign over the corners, so the table leaves them out. The axis states run at code 30,
 about 0.3 dB below the gain of code 31. ``shuvm/steering.py`` holds the table (``steering.table()``), and every
-bench uses it.
+bench uses it. The 64-state table below is chosen in the same way on the same circle, so its even states are the
+32 states (state k of 32 is state 2k of 64).
 
 .. include:: datasheet_steering.rst
 

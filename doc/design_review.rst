@@ -366,8 +366,11 @@ run of commit e1bd111 unless the row names another run.
    * - N5
      - moderate
      - shuvm_ch holds the bias block but has no port for the charge pump's reference.
-     - Part of the second channel, which is not built yet; listed in ``signoff/pending``.
-     - the two-channel bench, when built
+     - ``circuits/shuvm_ch.sp`` brings out iref_cp, and ``circuits/shuvm.sp`` is one shuvm_ch with the pump,
+       the replica, the comparator and the search on it. The array bench's second channel leaves iref_cp open.
+     - ``tests/test_bench.py`` (ports of both macros and of the second channel's instance); project rows
+       ``second_channel_imbalance``, ``array_states_placed`` and the fault
+       ``tests/faults/array_trim_bits_swapped.patch``
    * - N6
      - moderate
      - A carrier transient needs steps of about 10 ps, so four cases at four corners do not fit in CI.

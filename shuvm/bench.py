@@ -138,7 +138,8 @@ def idle_logic(vdd_dig):
     return [f"alter @v.xdut.xlogic.v{name}[dc]={_level(1, vdd_dig)}" for name in ("cal_done", "cal_reset")]
 
 
-OP_OPTIONS = ".options noopiter"
+# gmin falls by 1000 a step instead of 10: the same solution in a quarter less time on this circuit
+OP_OPTIONS = ".options noopiter gminfactor=1000"
 
 
 def hold_code(code, vdd_dig):

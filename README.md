@@ -90,7 +90,7 @@ corner and mismatch sample and holds each figure to the specification. Only a ru
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 ```
-make modulator         # the whole modulator at tt: calibration through d_cosim, then the 32 states
+make modulator         # the whole modulator at tt: calibration through d_cosim, then the 64 states and the input match
 make check             # the Python tests, then signoff on each configuration, then signoff/pending
 make model             # compiles model/shuvm.va with OpenVAF into build/model
 make model-record      # the model's RMS phase error from 5 to 6.5 GHz at every trim code, into doc/
@@ -206,12 +206,13 @@ KLU, with 1 tohm from every node to ground for the dummy units that float, and t
 take gmin stepping at once; the noise deck keeps the default solver, which .noise needs.
 
 The search logic is an instance inside the macro, and each deck supplies its subcircuit `cal_logic`. The
-calibration transients of the top, iq and supply benches take the co-simulated search from
+calibration transients of the top, iq, array and supply benches take the co-simulated search from
 `benches/lib/cal_search.sp`. The AC decks and the p1db deck take `benches/lib/cal_hold.sp`, which drives the same
 outputs from sources through the same resistors and wire loads. The AC decks hold cal_done and cal_reset high, as
-the search leaves them, so the replica capacitor does not float, and set the trim code point by point. The top and
-iq benches therefore write a transient deck and an AC deck that hold the same kit devices in the same order, so a
-mismatch sample draws the same values in both. Both print the same operating-point probes, and the bench fails
+the search leaves them, so the replica capacitor does not float, and set the trim code point by point. The top, iq
+and array benches therefore write a transient deck and an AC deck that hold the same kit devices in the same order,
+so a mismatch sample draws the same values in both. The array bench's second channel follows every device of the
+first macro, so the first draws what it draws alone. Both print the same operating-point probes, and the bench fails
 when they differ. The measurement code is the Python package `shuvm`, tested by `pytest`.
 
 ## Layout
