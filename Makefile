@@ -51,13 +51,11 @@ modulator: setup rtl gds
 	signoff sim signoff/shuvm.toml top --corner tt --samples 0 --out build/modulator
 	@cat build/modulator/spec/top/tt/command.log
 
-# every configuration at once, each into its own log. the drawn blocks' short sign-offs run at the lowest priority,
-# so that they take the cores that the macro's sign-off leaves idle while its faults run, not those of its benches
+# every configuration at once, each into its own log, so that the drawn blocks' short sign-offs add no wall time
 signoff: setup rtl gds model
 	@mkdir -p build/logs; rm -f build/logs/*.status; \
 	for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
-		case $$config in signoff/shuvm.toml) priority= ;; *) priority="nice -n 19" ;; esac; \
-		($$priority signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1; \
+		(signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1; \
 		 echo $$? > build/logs/$$(basename $$config .toml).status) & \
 	done; \
 	wait; \

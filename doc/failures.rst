@@ -250,6 +250,41 @@ Reset released into the flops directly
    edge after rst_n rises, and only the synchroniser sees rst_n. The calibration transients run two periods
    longer for it.
 
+Second receive channel and CI time
+----------------------------------
+
+Figures in this part come from ``signoff sim signoff/shuvm.toml`` runs of single benches at tt and ss_hot on the
+working tree of commit eba2849, from the CI runs of commits ba675fa and f4172a0 on clean clones, and from standalone ngspice runs
+of decks that the CI runs of commits a1dc604 (the calibration at tt) and ba675fa (AC decks) wrote.
+
+Second channel in full in the search transient
+   The first array bench simulated both macros in full through the search. Its transient took 217 s at tt
+   against 111 s for the macro alone, because every device of the still second channel is evaluated at every
+   time point. The search now sees the trim lines and the second channel's bank switch gates as capacitors
+   (``benches/lib/array_search.sp``), and the AC deck after it holds both macros in full. The first macro draws
+   the same mismatch in both decks, which the bench checks on its operating-point probes.
+
+CI over its time
+   With the array bench at six samples at tt and ss_hot and the top bench sweeping 65 points instead of 32,
+   ``.ci/run`` took 32.3 minutes on 8 cores and 213 CPU-minutes, against 30. The mismatch rows of the main figure
+   and of the peak gain moved from the top and vga benches to the array bench, whose samples each draw two
+   macros, at three samples a corner: six macros a corner, as the six single-macro samples before. Gmin
+   stepping now divides gmin by 1000 a step instead of 10, which took a quarter off each operating point and
+   left every printed figure of an array, an iq and a vga deck unchanged to its last digit.
+
+Sign-offs starved at the lowest priority
+   To give the macro's benches every core, the CI run of commit f4172a0 ran the drawn blocks' own sign-offs and
+   ``make modulator`` at the lowest priority, to take the cores that the macro's faults leave idle. They were
+   starved past signoff's time-outs, which count wall-clock minutes (5 for a block's run, 15 for the top bench),
+   and failed, while the macro's own sign-off took 22 minutes. They run at normal priority again.
+
+A reference clock without breakpoints moved the search
+   To shorten the calibration transient, the pulse clock (0.2 ns edges) was tried as a sine of the same
+   frequency and rising crossings, which has no breakpoints. The transient took 97 s instead of 121 s, but the
+   search found code 11 instead of 13 at tt: without a breakpoint at each edge, the bridge into the logic sees
+   a crossing up to one time step late, so the charge window of each trial moves by up to 2 ns. The clock stays
+   a pulse.
+
 Open limits
 -----------
 
@@ -280,3 +315,8 @@ Comparator offset
 Calibration current
    The charge pump and comparator draw 75 uA while calibrating at tt, against the 40 uA of the plan, so that the
    comparator's input capacitance stays near 3 % of the replica.
+
+Input match
+   The macro's input is the polyphase filter's, about 41 - j86 ohm at 5.8 GHz at tt, so S11 against 100 ohm is
+   near -4 dB at every state and with en low (@@S11RUN@@). The specification sets no limit on it, and the LNA's
+   output network must absorb the filter's capacitance where a match is wanted.
