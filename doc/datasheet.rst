@@ -161,7 +161,8 @@ Operating conditions
      -
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C), with
-the passives at their slow corner beside ss and their fast corner beside ff. Mismatch runs take six fixed seeds.
+the passives at their slow corner beside ss and their fast corner beside ff. Mismatch runs take six fixed seeds a
+corner on the iq bench and three on the array bench, each of whose samples draws two macros.
 
 Changes from the published original
 -----------------------------------
@@ -214,15 +215,16 @@ from a 5.8 GHz radar receive channel on SG13G2 and from the corners and mismatch
 Electrical characteristics
 --------------------------
 
-Every figure in this section and the next comes from the signoff run inside the CI run of commit e1bd111 on a
-clean clone, at 5.8 GHz unless a frequency is given. The VGA core, the filter, the quadrant switches and the
-replica are simulated from their drawn layouts with extracted capacitance, and the bias, the gate drivers, the
-charge pump and the comparator from their schematics (extracted RF path in the table). Compression is measured on
-the same netlist, though the specification asks only for the schematic. Typical is the nominal tt run. Minimum and
-maximum are over tt, ss_cold, ss_hot and ff_cold and over the six fixed-seed mismatch samples at each corner that
-the row names. A figure after trim is taken at the code that the search found in the same run, and a figure
-before trim at the reset code 16. The vga, model and noise benches set the bank to the code nearest the filter's
-balance from AC runs of the bank instead of running the search.
+Every figure in this section and the next four comes from the signoff run inside the CI run of commit d428015 on a
+clean clone, at 5.8 GHz unless a frequency is given. The VGA core, the filter, the quadrant switches and the replica
+are simulated from their drawn layouts with extracted capacitance, and the bias, the gate drivers, the charge pump
+and the comparator from their schematics (extracted RF path in the table). Compression is measured on the same
+netlist, though the specification asks only for the schematic. Typical is the nominal tt run. Minimum and maximum
+are over tt, ss_cold, ss_hot and ff_cold and over the fixed-seed mismatch samples at each corner that the row names.
+The mismatch rows of the 32 states and of the peak gain take the worse of the two channels of the array bench, whose
+first macro draws the same mismatch as the macro alone. A figure after trim is taken at the code that the search
+found in the same run, and a figure before trim at the reset code 16. The vga, model and noise benches set the bank
+to the code nearest the filter's balance from AC runs of the bank instead of running the search.
 
 .. include:: datasheet_table.rst
 
@@ -238,18 +240,120 @@ rounding alone) and costs 2.6 degrees RMS at full scale 7.
 .. figure:: datasheet_states.png
 
    The 32 states after trim at tt and at the corner with the largest RMS phase error (tt itself in this run),
-   with the linear gain as radius. CI run of commit e1bd111, top bench, extracted RF path.
+   with the linear gain as radius. CI run of commit d428015, top bench, extracted RF path.
 
 .. figure:: datasheet_vga.png
 
    Gain and phase of the I VGA over its code with the Q VGA at code 0, with the bank at the code nearest the
-   balance, at three corners. CI run of commit e1bd111, vga bench, extracted RF path.
+   balance, at three corners. CI run of commit d428015, vga bench, extracted RF path.
 
 .. figure:: datasheet_trim.png
 
    Q over I at the VGA gates at 5.8 GHz over the trim code, from the filter and switch block runs of the model
    bench (points, extracted RF path) and the fitted model (lines). The reset code 16 gives the imbalance before trim and
-   the found code the one after. CI run of commit e1bd111, model bench.
+   the found code the one after. CI run of commit d428015, model bench.
+
+64 states
+---------
+
+The same pins give 64 states of 5.625 degrees. The 64-state table (``steering.table(64)``) is built on the
+32-state table's circle, so its even states are exactly the 32 states and each odd state lies between two of them.
+Rounding the plain law's codes to full scale 31 gives 0.42 degrees RMS alone, and the loading model of the table
+leaves 0.32 degrees. The top bench sweeps all 64 states at the found code in one AC deck and takes the 32-state
+figures from its even states. A state of 64 is placed when it lies within half a step (2.81 degrees) of its angle
+and within 3 dB of the mean gain.
+
+All 64 states are placed at every corner. The RMS phase error over the 64 states is 1.16 degrees at tt and 0.91
+to 1.16 over the corners, against 0.91 to 1.15 for the 32 states, and the RMS gain error 0.16 dB at every corner.
+The largest single error is 2.56 degrees, at states 19 and 51 at tt, 0.25 degrees inside half a step. The 64-state
+rows are judged at the four nominal corners and not over mismatch, for which the 32 states of the array bench
+below give the spread.
+
+.. figure:: datasheet_states64.png
+
+   Phase error of the 64 states after trim at the four corners, with half a step dashed. CI run of commit
+   d428015, top bench, extracted RF path.
+
+Second receive channel
+----------------------
+
+A second receive channel is a shuvm_ch: the filter with its bank, the switches, the VGAs with their bias, the tank
+and the output coupling of shuvm, without the calibration. Its trim pins take a shuvm's trim outputs, which are
+static once cal_done is high. The replica tracks the process and the temperature that both channels share, but it
+cannot see the second filter's own mismatch, which therefore sets the second channel's imbalance after the shared
+trim. shuvm_ch brings out iref_cp, the charge pump's reference from its bias block, because shuvm builds its
+calibration around one shuvm_ch. A second channel leaves iref_cp open.
+
+The array bench holds one shuvm and one shuvm_ch in one deck, each with its own mismatch draw, source, bias current
+and mixer, both on the same state pins. Each trim line runs 2 mm across the die (400 ohm and 100 fF, as two pi
+sections) to the second channel's bank switch gates. The search runs on the first macro with the lines and those
+gates as its load (28 fF on bit 0 to 448 fF on bit 4); the second channel's other devices sit still during the
+search and are left out of that transient, which they would double. The AC deck at the found code then holds
+both macros in full. The first macro draws the same mismatch as the macro alone.
+
+The channel-to-channel error is the second channel's gain and phase against the first at each of the 32 states,
+less their means over the states. An array calibrates one gain and one phase per element, so this remainder is
+what sets the beam accuracy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - CI run of commit d428015, array bench, extracted RF path
+     - tt, samples 1 to 3
+     - ss_hot, samples 1 to 3
+   * - trim code found by the first macro
+     - 13, 13, 13
+     - 4, 4, 4
+   * - I/Q imbalance of the first macro after the search (dB)
+     - 0.19, 0.13, 0.15
+     - 0.07, 0.03, 0.04
+   * - I/Q imbalance of the second channel on the same trim (dB), at most 0.5
+     - 0.18, 0.20, 0.15
+     - 0.05, 0.10, 0.05
+   * - RMS phase error over 32 states, first and second channel (deg)
+     - 1.08 and 1.14, 1.39 and 1.21, 1.19 and 1.29
+     - 0.70 and 0.76, 0.85 and 0.67, 0.73 and 0.78
+   * - RMS phase error between the channels, less its mean (deg)
+     - 0.18, 0.21, 0.37
+     - 0.21, 0.25, 0.36
+   * - RMS gain error between the channels, less its mean (dB)
+     - 0.020, 0.027, 0.050
+     - 0.028, 0.035, 0.048
+   * - mean gain of the second channel over the first (dB)
+     - 0.25, 0.05, 0.05
+     - 0.26, 0.03, 0.03
+   * - mean phase of the second channel against the first (deg)
+     - 0.07, 0.07, 0.34
+     - 0.03, 0.08, 0.35
+
+Both channels place all 32 states in every sample. The second channel's imbalance stays within 0.20 dB, about
+two LSB of the bank at 0.1 dB an LSB, which is as far as its own filter mismatch and the first macro's residual
+take its balance from the shared code. The error between the channels, at most 0.37 degrees and 0.05 dB RMS, is at
+most half of either channel's own RMS phase error, because much of that error comes from the filter's
+quadrature error and the steering table, which both channels share. In each sample the first macro's imbalance
+equals, to every printed digit, the iq bench's for the same seed.
+
+.. figure:: datasheet_channels.png
+
+   Both channels of the mismatch sample at tt with the largest channel-to-channel phase error, and the second
+   channel against the first at each state, less the mean. CI run of commit d428015, array bench, extracted RF path.
+
+Input match
+-----------
+
+The macro's differential input is the polyphase filter's. The quadrant switches isolate the filter from the VGAs,
+so the input hardly moves with the state or with en. The top bench reads the voltage across the input pins in the
+AC deck that places the states, at 5.725, 5.8 and 5.875 GHz, with a 100 ohm differential source, and gives S11
+against 100 ohm from it.
+
+.. include:: datasheet_match.rst
+
+At 5.8 GHz the input is about 41 - j86 ohm at tt, 48 - j94 ohm at the slow corners and 35 - j80 ohm at ff_cold, so
+the worst state's S11 lies between -4.26 dB (ss_cold) and -3.62 dB (ff_cold). Over the 32 states it spreads by at
+most 0.019 dB, and en low moves it by under 0.01 dB. The specification sets no limit on the match. The filter's
+input capacitance (about 0.32 pF in series at 5.8 GHz) belongs to the LNA's output network where a match is wanted.
+The figures are from the CI run of commit d428015, top bench, extracted RF path.
 
 State changes
 -------------
@@ -286,7 +390,7 @@ inside its band. The project row holds it to 100 ns at every corner.
    :header-rows: 1
    :widths: 40 15 15 15 15
 
-   * - CI run of commit e1bd111, settling time (ns)
+   * - CI run of commit d428015, settling time (ns)
      - tt
      - ss_cold
      - ss_hot
@@ -333,7 +437,7 @@ one VGA alone moves the other VGA's tails and gates for 12.7 to 20.7 ns, because
 .. figure:: datasheet_settling.png
 
    vst and one tail against their final levels after the change from state 0 to state 8 at tt and ss_cold.
-   CI run of commit e1bd111, settling bench, extracted RF path.
+   CI run of commit d428015, settling bench, extracted RF path.
 
 ``make settling-carrier`` runs the same changes at tt with a 5.8 GHz carrier of -20 dBm available power and 10 ps
 steps, and judges the output itself against its own final vector, since a transient's gain reads a few tenths of a
@@ -386,7 +490,7 @@ rppd units make noise in it (body and end terms), and the bench fails if the fil
    :header-rows: 1
    :widths: 50 25 25
 
-   * - CI run of commit e1bd111, noise figure (dB)
+   * - CI run of commit d428015, noise figure (dB)
      - tt
      - ss_hot
    * - state 0 (code_i 30)
@@ -432,7 +536,7 @@ the filter balances at 12.40, 4.06, 4.02 and 26.37.
 .. figure:: datasheet_calibration.png
 
    Calibration transient at tt: the replica's resistor and capacitor nodes, and the charge, strobe, comparator
-   and cal_done lines. CI run of commit e1bd111, top bench, extracted RF path with the search co-simulated in Icarus.
+   and cal_done lines. CI run of commit d428015, top bench, extracted RF path with the search co-simulated in Icarus.
 
 Behavioural model
 -----------------
@@ -474,7 +578,7 @@ of the bank, and the model once more at the code of its own search.
    :header-rows: 1
    :widths: 28 18 18 18 18
 
-   * - CI run of commit e1bd111
+   * - CI run of commit d428015
      - tt
      - ss_cold
      - ss_hot
@@ -524,7 +628,7 @@ filter's high-pass resistor fails.
 .. figure:: datasheet_frequency.png
 
    RMS phase error of the 32 states from 5.725 to 5.875 GHz after trim, transistors (points) and model (lines),
-   at three corners. CI run of commit e1bd111, model bench, extracted RF path.
+   at three corners. CI run of commit d428015, model bench, extracted RF path.
 
 ``make model-record`` runs the model bench at tt and then the model alone at every trim code from 5 to 6.5 GHz,
 which takes too long for CI.
@@ -553,7 +657,7 @@ comparator's input constrained to the falling edge, and times the routed result 
    :header-rows: 1
    :widths: 60 20 20
 
-   * - CI run of commit e1bd111
+   * - CI run of commit d428015
      - Result
      - Limit
    * - testbench failures

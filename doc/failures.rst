@@ -254,8 +254,8 @@ Second receive channel and CI time
 ----------------------------------
 
 Figures in this part come from ``signoff sim signoff/shuvm.toml`` runs of single benches at tt and ss_hot on the
-working tree of commit eba2849, from the CI runs of commits ba675fa and f4172a0 on clean clones, and from standalone ngspice runs
-of decks that the CI runs of commits a1dc604 (the calibration at tt) and ba675fa (AC decks) wrote.
+working tree of commit eba2849, from the CI runs of commits ba675fa and f4172a0 on clean clones, and from standalone
+ngspice runs of decks that the CI runs of commits a1dc604 (the calibration at tt) and ba675fa (AC decks) wrote.
 
 Second channel in full in the search transient
    The first array bench simulated both macros in full through the search. Its transient took 217 s at tt
@@ -318,5 +318,6 @@ Calibration current
 
 Input match
    The macro's input is the polyphase filter's, about 41 - j86 ohm at 5.8 GHz at tt, so S11 against 100 ohm is
-   near -4 dB at every state and with en low (@@S11RUN@@). The specification sets no limit on it, and the LNA's
-   output network must absorb the filter's capacitance where a match is wanted.
+   near -4 dB at every state and with en low (-4.26 to -3.62 dB over the corners, CI run of commit d428015).
+   The specification sets no limit on it, and the LNA's output network must absorb the filter's capacitance
+   where a match is wanted.

@@ -29,27 +29,36 @@ move with the code.
 
 ## Results
 
-All figures are from `signoff run signoff/shuvm.toml` inside `.ci/run` on a clean clone of commit e1bd111 on
+All figures are from `signoff run signoff/shuvm.toml` inside `.ci/run` on a clean clone of commit d428015 on
 2026-12-24, which also wrote `build/signoff/shuvm/spec/table.md`. The VGA core, the filter, the quadrant switches
 and the replica are simulated from their drawn layouts with extracted capacitance (extracted RF path below), and
 the bias, the gate drivers, the charge pump and the comparator from their schematics; signoff's own table calls
 such a run schematic, because not every block is drawn. The tt column is the nominal run, the corner column the
-worst of tt, ss_cold, ss_hot and ff_cold, and the mismatch column the worst of six fixed seeds at each corner the
-row names. Every figure after the search is after trim. `doc/datasheet.rst` gives the same run as a datasheet. Its
-table and plots are written by `python3 doc/figures.py build/signoff/shuvm "CI run of commit X"` from a signoff
-folder, and `doc/model_record.csv` and its plot by `model/record.py`.
+worst of tt, ss_cold, ss_hot and ff_cold, and the mismatch column the worst of the fixed seeds at each corner the
+row names: six a corner on the iq bench, and three on the array bench, each of which draws two macros. Every
+figure after the search is after trim. `doc/datasheet.rst` gives the same run as a datasheet. Its table and plots
+are written by `python3 doc/figures.py build/signoff/shuvm "CI run of commit X"` from a signoff folder, and
+`doc/model_record.csv` and its plot by `model/record.py`.
 
 | row | limit | tt | worst corner | worst mismatch sample | netlist |
 |---|---|---|---|---|---|
 | function (32 states placed after calibration) | at least 32 | 32 | 32 at every corner | | extracted RF path |
-| RMS phase error, 32 states | at most 7 deg | 1.15 | 1.15 (tt) | 1.39 (tt) | extracted RF path |
-| RMS gain error, 32 states | at most 0.8 dB | 0.18 | 0.19 (ss_hot) | 0.19 (tt) | extracted RF path |
+| RMS phase error, 32 states (mismatch: worse of two channels) | at most 7 deg | 1.15 | 1.15 (tt) | 1.39 (tt) | extracted RF path |
+| RMS gain error, 32 states (mismatch: worse of two channels) | at most 0.8 dB | 0.18 | 0.19 (ss_hot) | 0.19 (tt) | extracted RF path |
+| RMS phase error, 64 states (project row) | at most 7 deg | 1.16 | 1.16 (tt) | | extracted RF path |
+| RMS gain error, 64 states (project row) | at most 0.8 dB | 0.16 | 0.16 (ff_cold) | | extracted RF path |
+| 64 states placed within half a step (project row) | at least 64 | 64 | 64 at every corner | | extracted RF path |
 | VGA phase variation over 20 dB | at most 6 deg | 1.47 | 2.40 (ss_hot) | | extracted RF path |
-| peak gain, pins to mixer input | at least -2 dB | 1.76 | -0.50 (ss_hot) | -1.13 (ss_hot) | extracted RF path |
+| peak gain, pins to mixer input (mismatch: worse of two channels) | at least -2 dB | 1.76 | -0.50 (ss_hot) | -1.13 (ss_hot) | extracted RF path |
 | gain range | at least 20 dB | 29.0 | 28.8 (ss_hot) | | extracted RF path |
 | I/Q imbalance after trim | at most 0.5 dB | 0.096 | 0.24 (ff_cold) | 0.40 (ff_cold) | extracted RF path |
 | I/Q imbalance before trim, reported | no limit | 0.42 | 1.80 (ss_hot) | | extracted RF path |
 | quadrature error, untrimmed | at most 4 deg | 0.99 | 1.95 (ss_cold) | 2.35 (ss_cold) | extracted RF path |
+| I/Q imbalance of a second channel on the first macro's trim (project row) | at most 0.5 dB | 0.096 | tt only | 0.20 (tt) | extracted RF path |
+| both channels place the 32 states (project row) | at least 32 | | | 32 in every sample | extracted RF path |
+| RMS phase error between two channels, less its mean (stretch) | no limit | | | 0.37 (tt) | extracted RF path |
+| RMS gain error between two channels, less its mean (stretch) | no limit | | | 0.050 (tt) | extracted RF path |
+| S11 against 100 ohm, worst of the 32 states from 5.725 to 5.875 GHz (stretch) | no limit | -3.99 dB | -3.62 (ff_cold) | | extracted RF path |
 | input 1 dB compression at peak gain | at least -15 dBm | +6.9 | tt only | | extracted RF path |
 | supply current, calibration idle | at most 24 mA | 10.5 | tt only | | extracted RF path |
 | model against transistors, RMS phase error | at most 1.5 deg | 0.28 | 0.28 (tt) | | model and extracted RF path |
@@ -66,20 +75,22 @@ folder, and `doc/model_record.csv` and its plot by `model/record.py`.
 | trim residual against the balance code (project row) | at most 1 LSB | | | 4.02 (ff_cold), missed | extracted RF path |
 
 The run ends in `SIGNOFF OPEN`. The one open row is the trim residual, which misses in 7 of 24 samples, six of them
-at ff_cold and one at tt (1.21 LSB), though the trimmed imbalance stays within 0.40 dB. It stands in `signoff/pending` with its
-best figure and recorded attempts. `signoff/vga_core.toml`, `signoff/ppf.toml`, `signoff/qsw.toml` and
-`signoff/cal_replica.toml` each end in `SIGNOFF PASS` (DRC, LVS, extraction, their own rows at four corners and,
-for the core and the filter, a planted layout fault). The three planted faults of `signoff/shuvm.toml` are caught,
-by the rows function_typical, model_rms_phase_error_typical and logic_bench. The whole `.ci/run` took 25.6 minutes
-on 8 cores, 160 CPU-minutes.
+at ff_cold and one at tt (1.21 LSB), though the trimmed imbalance stays within 0.40 dB. It stands in
+`signoff/pending` with its best figure and recorded attempts. `signoff/vga_core.toml`, `signoff/ppf.toml`,
+`signoff/qsw.toml` and `signoff/cal_replica.toml` each end in `SIGNOFF PASS` (DRC, LVS, extraction, their own rows
+at four corners and, for the core and the filter, a planted layout fault). The four planted faults of
+`signoff/shuvm.toml` are caught, by the rows function_typical, model_rms_phase_error_typical,
+second_channel_imbalance_typical (bits 4 and 3 of the trim crossed at the second channel's pins: 1.00 dB) and
+logic_bench. The whole `.ci/run` took 22.8 minutes on 8 cores, 152 CPU-minutes.
 
 The search found codes 13, 5, 5 and 24 at tt, ss_cold, ss_hot and ff_cold, where the filter's I and Q balance at
 codes 12.40, 4.06, 4.02 and 26.37: the replica's drawn wiring does not scale with the MIM corner as the filter's
-does, so ff_cold sits 2.4 LSB low (`doc/failures.rst`, Replica tracking once drawn). Over the mismatch samples of
-the top bench the output I/Q gain ratio lies within -0.19 and +0.08 dB. The smallest CS or CG drain margin over
-saturation is 0.114 V at ss_cold nominal and 0.080 V in the worst mismatch sample at ss_hot. The drawn filter
-raised the untrimmed quadrature error from 0.06 to 0.99 degrees at tt and to 1.95 at ss_cold, which the RMS phase
-error follows (0.50 degrees at tt with the schematic front end).
+does, so ff_cold sits 2.4 LSB low (`doc/failures.rst`, Replica tracking once drawn). The smallest CS or CG drain
+margin over saturation is 0.114 V at ss_cold nominal. In the CI run of commit e1bd111, whose top and vga benches
+still ran the mismatch samples, the output I/Q gain ratio lay within -0.19 and +0.08 dB over them, and the
+smallest drain margin was 0.080 V in the worst sample at ss_hot. The drawn filter raised the untrimmed quadrature
+error from 0.06 to 0.99 degrees at tt and to 1.95 at ss_cold, which the RMS phase error follows (0.50 degrees at
+tt with the schematic front end).
 
 ## Getting started
 
@@ -136,7 +147,8 @@ is on loads the summing node, and more so while other units of its VGA are off, 
 out 1.4 to 1.9 dB below its axis states. The product's table (`shuvm/steering.py`, `steering.table()`) therefore
 chooses for each state the code pair that lands nearest a common circle under a two-term model of that loading,
 taken at the middle of the range fitted at the four corners. The axis states run at code 30 and the diagonals at
-24 and 24. Every bench uses this table, and `doc/datasheet.rst` lists it.
+24 and 24. Every bench uses this table, and `doc/datasheet.rst` lists it. The same pins give 64 states of 5.625
+degrees (`steering.table(64)`), chosen on the same circle, so the 32 states are its even states.
 
 ## Calibration
 
@@ -184,26 +196,27 @@ its timing, is in `doc/datasheet.rst`.
 
 | bench | runs | time of one run at tt |
 |---|---|---|
-| top (`benches/top.py`) | calibration transient through d_cosim, then AC at 5.8 GHz of the 32 states of the steering table at the found code | 2.7 min |
-| iq (`benches/iq.py`) | the same calibration, then I and Q at the VGA gates at the reset code and the codes around the found one | 2.1 min |
-| vga (`benches/vga.py`) | AC runs of the bank for the code nearest the balance, then AC at 5.8 GHz of each VGA over its 32 codes, then the operating-point headroom | 2.1 min |
-| settling (`benches/settling.py`) | the node bands from AC runs at each final state, then one transient through the worst state changes without the carrier | 2.0 min |
+| top (`benches/top.py`) | calibration transient through d_cosim, then AC from 5.725 to 5.875 GHz of the 64 states of the steering table at the found code and once with en low; the 32 states are its even states, and the input match comes from the same deck | 4.5 min |
+| array (`benches/array.py`) | calibration transient of one shuvm with the trim lines and the second channel's switch gates as its load, then AC at 5.8 GHz of the 32 states on both channels, a shuvm and a shuvm_ch on its trim | 3.1 min |
+| iq (`benches/iq.py`) | the same calibration, then I and Q at the VGA gates at the reset code and the codes around the found one | 2.4 min |
+| vga (`benches/vga.py`) | AC runs of the bank for the code nearest the balance, then AC at 5.8 GHz of each VGA over its 32 codes, then the operating-point headroom | 2.8 min |
+| settling (`benches/settling.py`) | the node bands from AC runs at each final state, then one transient through the worst state changes without the carrier | 1.7 min |
 | noise (`benches/noise.py`) | AC runs of the bank for the code nearest the balance, then .noise at six settings | 0.8 min |
-| p1db (`benches/p1db.sp`) | transient at peak gain with the input stepped from -30 to +8 dBm | 4.5 min |
-| supply (`benches/supply.sp`) | calibration transient, average vdd current once cal_done is high | 1.7 min |
-| model (`benches/model.py`) | block runs and the fit, the compiled model against the fit, the 32 states from 5.725 to 5.875 GHz in transistors and in the model at the code nearest the balance, and the model at its own search | 3.5 min |
+| p1db (`benches/p1db.sp`) | transient at peak gain with the input stepped from -30 to +8 dBm | 4.9 min |
+| supply (`benches/supply.sp`) | calibration transient, average vdd current once cal_done is high | 2.1 min |
+| model (`benches/model.py`) | block runs and the fit, the compiled model against the fit, the 32 states from 5.725 to 5.875 GHz in transistors and in the model at the code nearest the balance, and the model at its own search | 3.2 min |
 | logic (`benches/logic.py`) | the testbench and the reset test of the search in Icarus | under 2 s |
-| flow (`flow/run.py`) | the search through the stock OpenROAD flow, then timing at the slow and fast corners | 0.9 min |
+| flow (`flow/run.py`) | the search through the stock OpenROAD flow, then timing at the slow and fast corners | 1.0 min |
 | carrier (`benches/carrier.py`, in `records/carrier.toml`, `make settling-carrier`) | the settling bench's changes with the 5.8 GHz carrier at 10 ps steps, outside CI | 18 min with three transients at a time |
 
-The times are wall-clock times of single runs in the CI run above, from the first and last file of each run
-folder, with eight runs sharing eight cores. The spec check of `signoff/shuvm.toml` took 19.7 minutes: top at four
-corners and six mismatch samples at tt and ss_hot, iq at four corners with six samples at each, vga at four corners
-and six samples at ss_hot, model and settling at four corners, noise at tt and ss_hot, p1db and supply at tt, and
-logic and flow once. The three planted faults took 3.6 minutes (the top bench and the model bench at tt, and the
-logic bench), and the four blocks' own configurations under a minute each. Every simulation of the macro uses
-KLU, with 1 tohm from every node to ground for the dummy units that float, and the ac and operating-point decks
-take gmin stepping at once; the noise deck keeps the default solver, which .noise needs.
+The times are wall-clock times of single runs in the CI run above, from the first and last file of each run folder,
+with eight runs sharing eight cores. The spec check of `signoff/shuvm.toml` took 18.7 minutes: top, vga, model and
+settling at four corners, iq at four corners with six samples at each, array at tt and with three samples at tt and
+ss_hot, noise at tt and ss_hot, p1db and supply at tt, and logic and flow once. The four planted faults took 3.4
+minutes (the top, model and array benches at tt, and the logic bench), while the four blocks' own configurations ran
+beside the macro's. Every simulation of the macro uses KLU, with 1 tohm from every node to ground for the dummy
+units that float, and the ac and operating-point decks take gmin stepping at once, dividing gmin by 1000 a step; the
+noise deck keeps the default solver, which .noise needs.
 
 The search logic is an instance inside the macro, and each deck supplies its subcircuit `cal_logic`. The
 calibration transients of the top, iq, array and supply benches take the co-simulated search from
@@ -247,6 +260,7 @@ and the state changes with the carrier (`make settling-carrier`) in `doc/settlin
 ## Open items
 
 Every row not yet met stands in `signoff/pending` with its reason: the trim residual, with its best figure and
-recorded attempts (`doc/attempts/`), and the second receive channel, which is not built yet. Design failures met
+recorded attempts (`doc/attempts/`). Every part of the specification is built. The input match (S11 near -4 dB,
+set by the filter) has no limit and is listed with the other known limits. Design failures met
 so far are in `doc/failures.rst`, which ends with the known limits on which no row fails, and the reviews of the
 plan are in `doc/design_review.rst`.
