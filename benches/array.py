@@ -21,13 +21,13 @@ FULL_SCALE = [steering.Setting(0, 31, 0, 0), steering.Setting(0, 0, 0, 31)]
 
 def table(settings, first, second):
     phase, gain = vector.channel_errors(first, second)
+    columns = zip(complex_2_db(first), vector.phase_errors_deg(first), complex_2_db(second),
+                  vector.phase_errors_deg(second), phase, gain)
     print("state  sign_i code_i sign_q code_q  first_gain_db  first_phase_error_deg  second_gain_db  "
           "second_phase_error_deg  between_phase_deg  between_gain_db")
-    for state, setting in enumerate(settings):
+    for state, (setting, row) in enumerate(zip(settings, columns)):
         print(f"{state:5d}  {setting.sign_i:6d} {setting.code_i:6d} {setting.sign_q:6d} {setting.code_q:6d}  "
-              f"{complex_2_db(first[state]):13.2f}  {vector.phase_errors_deg(first)[state]:+21.2f}  "
-              f"{complex_2_db(second[state]):14.2f}  {vector.phase_errors_deg(second)[state]:+22.2f}  "
-              f"{phase[state]:+17.2f}  {gain[state]:+15.3f}")
+              f"{row[0]:13.2f}  {row[1]:+21.2f}  {row[2]:14.2f}  {row[3]:+22.2f}  {row[4]:+17.2f}  {row[5]:+15.3f}")
 
 
 def measure(run):

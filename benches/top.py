@@ -38,14 +38,12 @@ def fine_table(settings, responses):
               f"{gain:8.2f}  {error:+15.2f}  {'yes' if abs(error) < half else 'no'}")
 
 
-def match_table(frequencies, states, disabled):
+def match_table(frequencies, impedances, states_s11, disabled_s11):
     print("frequency_ghz  s11_worst_db  s11_best_db  s11_disabled_db  zin_real_ohm  zin_imag_ohm")
     for index, frequency in enumerate(frequencies):
-        enabled = match.s11_db(match.input_impedance(states[:, index]))
-        impedance = np.mean(match.input_impedance(states[:, index]))
-        print(f"{frequency / 1e9:13.3f}  {enabled.max():12.2f}  {enabled.min():11.2f}  "
-              f"{float(match.s11_db(match.input_impedance(disabled[index]))):15.2f}  "
-              f"{impedance.real:12.1f}  {impedance.imag:12.1f}")
+        impedance = np.mean(impedances[:, index])
+        print(f"{frequency / 1e9:13.3f}  {states_s11[:, index].max():12.2f}  {states_s11[:, index].min():11.2f}  "
+              f"{disabled_s11[index]:15.2f}  {impedance.real:12.1f}  {impedance.imag:12.1f}")
 
 
 def measure(run):
@@ -60,9 +58,10 @@ def measure(run):
 
     # input match over the 32 states and with en low
     frequencies = np.linspace(*BAND[1:], BAND[0])
-    states_s11 = match.s11_db(match.input_impedance(inputs[:FINE_STATES:2]))
+    impedances = match.input_impedance(inputs[:FINE_STATES:2])
+    states_s11 = match.s11_db(impedances)
     disabled_s11 = match.s11_db(match.input_impedance(inputs[FINE_STATES]))
-    match_table(frequencies, inputs[:FINE_STATES:2], inputs[FINE_STATES])
+    match_table(frequencies, impedances, states_s11, disabled_s11)
     return {
         "trim_code": code,
         "states_placed": vector.states_placed(full),
