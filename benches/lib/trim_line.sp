@@ -1,5 +1,5 @@
-* trim lines across the die to a second channel, 2 mm of 0.5 um metal3 each at 0.1 ohm a square and 0.05 ff/um,
-* as two pi sections
+* trim lines across the die to a second channel, 2 mm of 0.5 um metal3 each at 0.1 ohm a square (the kit's metal3 is
+* 0.088 typical and 0.103 at its slow corner) and 0.05 ff/um, as two pi sections
 rline4a trim4 line4 200
 rline4b line4 trim2_4 200
 xline4a trim4 vss cparasitic c=25f
