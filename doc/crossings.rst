@@ -59,6 +59,8 @@ trim residual, project row (LSB)       at most 1    0.96          2.76        3.
 supply current, calibration idle (mA)  recorded     10.71         10.49       9.22    11.98
 =====================================  ===========  ============  ==========  ======  ======
 
+The I/Q rows are read at the VGA gates in state 4, as in the datasheet's electrical characteristics.
+
 The specification sets the supply current limit at typical alone, so the crossing run records the current and
 does not judge it. The table that signoff writes marks each row as schematic, because the bias, the gate
 drivers, the pump and the comparator have no layout.

@@ -115,8 +115,8 @@ much as 0.2 dB of gain error in the choice. a = 0.00306 and b = 0.000425 are the
 parts fitted to the law's 32 states at the four corners (``python3 -m shuvm.steering`` on the top bench's logs).
 The imaginary parts change sign over the corners, so the table leaves them out. The axis states run at code 30,
 about 0.3 dB below the gain of code 31. ``shuvm/steering.py`` holds the table (``steering.table()``), and every
-bench uses it. The 64-state table below is chosen in the same way on the same circle, so its even states are the
-32 states (state k of 32 is state 2k of 64).
+bench that sets the phase states takes them from it. The 64-state table below is chosen in the same way on the same
+circle, so its even states are the 32 states (state k of 32 is state 2k of 64).
 
 .. include:: datasheet_steering.rst
 
@@ -223,8 +223,13 @@ netlist, though the specification asks only for the schematic. Typical is the no
 are over tt, ss_cold, ss_hot and ff_cold and over the fixed-seed mismatch samples at each corner that the row names.
 The mismatch rows of the 32 states and of the peak gain take the worse of the two channels of the array bench, whose
 first macro draws the same mismatch as the macro alone. A figure after trim is taken at the code that the search
-found in the same run, and a figure before trim at the reset code 16. The vga, model and noise benches set the bank
-to the code nearest the filter's balance from AC runs of the bank instead of running the search.
+found in the same run, and a figure before trim at the reset code 16. The I/Q figures at the VGA gates, the second
+channel's among them, are read in state 4 of the plain law (45 degrees, codes 22 and 22, both sign bits low). The
+output couples back into the gates through the VGAs, which moves Q over I at the gates with the state while the
+filter's own outputs barely move. In state 4 this coupling lowers the quadrature error read at the gates below the
+filter's own, and with one sign bit set it raises it, to more than 4 degrees before trim at ss_hot and ss_cold over
+mismatch. The vga, model and noise benches set the bank to the code nearest the filter's balance from AC runs of the
+bank instead of running the search.
 
 .. include:: datasheet_table.rst
 
@@ -327,12 +332,11 @@ what sets the beam accuracy.
      - 0.07, 0.07, 0.34
      - 0.03, 0.08, 0.35
 
-Both channels place all 32 states in every sample. The second channel's imbalance stays within 0.20 dB, about
-two LSB of the bank at 0.1 dB an LSB, which is as far as its own filter mismatch and the first macro's residual
-take its balance from the shared code. The error between the channels, at most 0.37 degrees and 0.05 dB RMS, is at
-most half of either channel's own RMS phase error, because much of that error comes from the filter's
-quadrature error and the steering table, which both channels share. In each sample the first macro's imbalance
-equals, to every printed digit, the iq bench's for the same seed.
+Both channels place all 32 states in every sample. In these six samples, at tt and ss_hot, the second channel's
+imbalance stays within 0.20 dB. The error between the channels, at most 0.37 degrees and 0.05 dB RMS, is at most
+half of either channel's own RMS phase error, because much of that error comes from the filter's quadrature error
+and the steering table, which both channels share. In each sample the first macro's imbalance equals, to every
+printed digit, the iq bench's for the same seed.
 
 .. figure:: datasheet_channels.png
 

@@ -344,6 +344,12 @@ run of commit e1bd111 unless the row names another run.
        resistors as the reference. It fails if the filter's rppd units make no noise. The figure is an estimate
        from .noise, which holds because nothing is clocked once cal_done is high.
      - project row ``noise_figure`` (stretch) at tt and ss_hot
+   * - L5
+     - minor
+     - With one sign bit set, untrimmed quadrature error at the gates exceeds 4 degrees in ss_hot and ss_cold
+       mismatch samples, yet the tables named no state.
+     - The labels name state 4, and the datasheet explains other states.
+     - ``doc/figures.py``
    * - N2
      - serious
      - At wcs passives the schematic filter balanced near code 2.4, and mismatch samples balance up to about

@@ -51,9 +51,9 @@ are written by `python3 doc/figures.py build/signoff/shuvm "CI run of commit X"`
 | VGA phase variation over 20 dB | at most 6 deg | 1.47 | 2.40 (ss_hot) | | extracted RF path |
 | peak gain, pins to mixer input (mismatch: worse of two channels) | at least -2 dB | 1.76 | -0.50 (ss_hot) | -1.13 (ss_hot) | extracted RF path |
 | gain range | at least 20 dB | 29.0 | 28.8 (ss_hot) | | extracted RF path |
-| I/Q imbalance after trim | at most 0.5 dB | 0.096 | 0.24 (ff_cold) | 0.40 (ff_cold) | extracted RF path |
-| I/Q imbalance before trim, reported | no limit | 0.42 | 1.80 (ss_hot) | | extracted RF path |
-| quadrature error, untrimmed | at most 4 deg | 0.99 | 1.95 (ss_cold) | 2.35 (ss_cold) | extracted RF path |
+| I/Q imbalance at the VGA gates, state 4, after trim | at most 0.5 dB | 0.096 | 0.24 (ff_cold) | 0.40 (ff_cold) | extracted RF path |
+| I/Q imbalance at the VGA gates, state 4, before trim, reported | no limit | 0.42 | 1.80 (ss_hot) | | extracted RF path |
+| quadrature error at the VGA gates, state 4, untrimmed | at most 4 deg | 0.99 | 1.95 (ss_cold) | 2.35 (ss_cold) | extracted RF path |
 | I/Q imbalance of a second channel on the first macro's trim (project row) | at most 0.5 dB | 0.096 | tt only | 0.20 (tt) | extracted RF path |
 | both channels place the 32 states (project row) | at least 32 | | | 32 in every sample | extracted RF path |
 | RMS phase error between two channels, less its mean (stretch) | no limit | | | 0.37 (tt) | extracted RF path |
@@ -87,10 +87,10 @@ The search found codes 13, 5, 5 and 24 at tt, ss_cold, ss_hot and ff_cold, where
 codes 12.40, 4.06, 4.02 and 26.37: the replica's drawn wiring does not scale with the MIM corner as the filter's
 does, so ff_cold sits 2.4 LSB low (`doc/failures.rst`, Replica tracking once drawn). The smallest CS or CG drain
 margin over saturation is 0.114 V at ss_cold nominal. In the CI run of commit e1bd111, whose top and vga benches
-still ran the mismatch samples, the output I/Q gain ratio lay within -0.19 and +0.08 dB over them, and the
-smallest drain margin was 0.080 V in the worst sample at ss_hot. The drawn filter raised the untrimmed quadrature
-error from 0.06 to 0.99 degrees at tt and to 1.95 at ss_cold, which the RMS phase error follows (0.50 degrees at
-tt with the schematic front end).
+still ran the mismatch samples, the output I/Q gain ratio lay within -0.19 and +0.08 dB over them, and the smallest
+drain margin was 0.080 V in the worst sample at ss_hot. The drawn filter raised the untrimmed quadrature error (VGA
+gates, state 4) from 0.06 to 0.99 degrees at tt and to 1.95 at ss_cold, which the RMS phase error follows (0.50
+degrees at tt with the schematic front end).
 
 ## Getting started
 
@@ -146,9 +146,10 @@ with each sign bit set where the rounded component is negative, and Q leads I by
 is on loads the summing node, and more so while other units of its VGA are off, so the law's diagonal states came
 out 1.4 to 1.9 dB below its axis states. The product's table (`shuvm/steering.py`, `steering.table()`) therefore
 chooses for each state the code pair that lands nearest a common circle under a two-term model of that loading,
-taken at the middle of the range fitted at the four corners. The axis states run at code 30 and the diagonals at
-24 and 24. Every bench uses this table, and `doc/datasheet.rst` lists it. The same pins give 64 states of 5.625
-degrees (`steering.table(64)`), chosen on the same circle, so the 32 states are its even states.
+taken at the middle of the range fitted at the four corners. The axis states run at code 30 and the diagonals at 24
+and 24. Every bench that sets the phase states takes them from this table, and `doc/datasheet.rst` lists it. The
+same pins give 64 states of 5.625 degrees (`steering.table(64)`), chosen on the same circle, so the 32 states are
+its even states.
 
 ## Calibration
 
