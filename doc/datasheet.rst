@@ -228,8 +228,9 @@ channel's among them, are read in state 4 of the plain law (45 degrees, codes 22
 output couples back into the gates through the VGAs, which moves Q over I at the gates with the state while the
 filter's own outputs barely move. In state 4 this coupling lowers the quadrature error read at the gates below the
 filter's own, and with one sign bit set it raises it, to more than 4 degrees before trim at ss_hot and ss_cold over
-mismatch. The vga, model and noise benches set the bank to the code nearest the filter's balance from AC runs of the
-bank instead of running the search.
+mismatch (``doc/failures.rst``, Quadrature error at the gates with one sign bit set). The vga, model and noise
+benches set the bank to the code nearest the filter's balance from AC runs of the bank instead of running the
+search.
 
 .. include:: datasheet_table.rst
 

@@ -316,6 +316,17 @@ Calibration current
    The charge pump and comparator draw 75 uA while calibrating at tt, against the 40 uA of the plan, so that the
    comparator's input capacitance stays near 3 % of the replica.
 
+Quadrature error at the gates with one sign bit set
+   Before trim at ss_hot nominal, the VGA gates read 1.92 degrees of quadrature error in state 4, where the rows
+   read them, and 3.64 with one sign bit set (states 12 and 28). The filter's outputs read 3.03 and 3.16, and the
+   gates with the outputs AC-grounded by 1 F read 2.68 and 2.88, so the output's coupling back through the VGAs sets
+   the difference. Over the six samples, one sign bit set reads 3.38 to 4.33 degrees at ss_hot and 3.36 to 4.20 at
+   ss_cold, against at most 2.35 in state 4. The filter's own outputs stay within 2.83 and 3.50 degrees over the
+   four diagonal states and six samples at ss_hot (ss_cold was not run there), and the coupling's effect on the
+   states is part of the RMS phase error. These figures come from ``signoff sim signoff/shuvm.toml iq --samples 6``
+   runs (the grounded outputs at nominal alone) on the tree of commit 7b0847d with the RF path extracted and gate
+   readings added in states 4, 12, 20 and 28 at the reset code, a patch not kept in the project.
+
 Input match
    The macro's input is the polyphase filter's, about 41 - j86 ohm at 5.8 GHz at tt, so S11 against 100 ohm is
    near -4 dB at every state and with en low (-4.26 to -3.62 dB over the corners, CI run of commit d428015).
